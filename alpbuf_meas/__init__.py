@@ -1,0 +1,1 @@
+"""Measurements of the alpbuf benches, computed from ngspice data files."""

@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------------------
+# figures.py : bench figures from simulated waveforms and sweeps
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+class FigureError(Exception):
+    """The data cannot give the figure (no crossing, wrong sign, too short)."""
+
+
+# ==============================================================================
+# Loop gain
+# ==============================================================================
+
+def loop_figures(frequency, gain):
+    """DC gain in dB, unity-gain frequency in Hz and phase margin in degrees.
+
+    gain is the complex open-loop gain, positive real at low frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise FigureError("frequency points must rise")
+
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise FigureError(f"phase at {frequency[0]:g} Hz is {phase[0]:.0f} deg, loop sign is wrong")
+    if magnitude[0] <= 1:
+        raise FigureError("loop gain is below one at the lowest frequency")
+
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise FigureError("loop gain never falls to one")
+    k = below[0]
+    log_f = np.log10(frequency[k - 1:k + 1])
+    log_m = np.log10(magnitude[k - 1:k + 1])
+    share = (0 - log_m[0]) / (log_m[1] - log_m[0])
+    unity = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
+    phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+
+    return 20 * np.log10(magnitude[0]), unity, 180 + phase_unity
+
+
+# ==============================================================================
+# Input transconductance over common mode
+# ==============================================================================
+
+def gm_figures(cm, gm, current_n, current_p, vdd, share_floor=0.2):
+    """Deviation of gm from mid-supply, overlap window and PMOS share.
+
+    Returns (deviation_pct, gm_mid, window_v, pmos_share_mid). The window is
+    the widest common-mode range in which each pair carries at least
+    share_floor of the tail.
+    """
+    cm, gm, current_n, current_p = (np.asarray(x, dtype=float) for x in (cm, gm, current_n, current_p))
+    if len(cm) < 3 or np.any(np.diff(cm) <= 0):
+        raise FigureError("common-mode points must rise")
+    low, high, mid = 0.1, vdd - 0.1, vdd / 2
+    if cm[0] > low + 1e-3 or cm[-1] < high - 1e-3:
+        raise FigureError(f"sweep {cm[0]:.3f} to {cm[-1]:.3f} V does not cover {low:.3f} to {high:.3f} V")
+    total = current_n + current_p
+    if np.any(total <= 0) or np.any(gm <= 0):
+        raise FigureError("tail current or gm is not positive")
+
+    gm_mid = np.interp(mid, cm, gm)
+    inside = (cm >= low - 1e-6) & (cm <= high + 1e-6)
+    deviation = 100 * np.max(np.abs(gm[inside] / gm_mid - 1))
+
+    share_p = current_p / total
+    margin = np.minimum(share_p, 1 - share_p) - share_floor
+    window = _widest_run(cm, margin)
+    return deviation, gm_mid, window, np.interp(mid, cm, share_p)
+
+
+def _widest_run(x, y):
+    """Widest interval of x where y >= 0, with linear interpolation at its ends."""
+    widest = 0.0
+    start = None
+    for k in range(len(x)):
+        if y[k] >= 0 and start is None:
+            start = x[0] if k == 0 else _crossing(x, y, k - 1)
+        if start is not None and (y[k] < 0 or k == len(x) - 1):
+            end = x[k] if y[k] >= 0 else _crossing(x, y, k - 1)
+            widest = max(widest, end - start)
+            start = None
+    return widest
+
+
+def _crossing(x, y, k):
+    return x[k] + (0 - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+# ==============================================================================
+# Noise
+# ==============================================================================
+
+def density_at(frequency, density, target):
+    """Noise density at target, interpolated on log scales."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise FigureError(f"{target:g} Hz lies outside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if np.any(density <= 0):
+        raise FigureError("noise density is not positive")
+    return 10 ** np.interp(np.log10(target), np.log10(frequency), np.log10(density))
+
+
+# ==============================================================================
+# Transient
+# ==============================================================================
+
+def edges(time, signal, threshold=5e-3, hold=100e-9):
+    """Start times of the steps of a piecewise-constant signal."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    found = []
+    level = signal[0]
+    k = 1
+    while k < len(time):
+        if abs(signal[k] - level) > threshold:
+            start = k - 1
+            while start > 0 and abs(signal[start] - level) > threshold / 100:
+                start -= 1
+            found.append(time[start])
+            settled = np.searchsorted(time, time[start] + hold)
+            if settled >= len(time):
+                break
+            level = signal[settled]
+            k = settled
+        k += 1
+    return found
+
+
+def follow_error(time, source, signal_in, signal_out, delay=4e-6):
+    """Worst |out - in| at delay after each step of the source, with the edge times.
+
+    Edges are found on the source ahead of the input resistor, because the
+    input pin itself is disturbed while the supply ramps.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(signal_out, dtype=float) - np.asarray(signal_in, dtype=float)
+    starts = edges(time, source)
+    if not starts:
+        raise FigureError("input has no step")
+    errors = []
+    for start in starts:
+        if start + delay > time[-1]:
+            raise FigureError(f"record ends before {delay * 1e6:g} us after the step at {start * 1e6:g} us")
+        errors.append(np.interp(start + delay, time, error))
+    worst = max(errors, key=abs)
+    return abs(worst), list(zip(starts, errors))
+
+
+def overshoot(time, source, signal_out, largest=30e-3, guard=50e-9):
+    """Worst overshoot of the output in percent of its step.
+
+    Steps are found on the source. Only steps of at most largest volts count, so that the moves
+    between test levels are left out. Each step's final value is read guard
+    seconds before the next step, which an edge detected late would disturb.
+    """
+    time = np.asarray(time, dtype=float)
+    source = np.asarray(source, dtype=float)
+    signal_out = np.asarray(signal_out, dtype=float)
+    starts = edges(time, source)
+    ends = [start - guard for start in starts[1:]] + [time[-1]]
+    worst = None
+    for start, end in zip(starts, ends):
+        if abs(np.interp(end, time, source) - np.interp(start, time, source)) > largest:
+            continue
+        before = np.interp(start, time, signal_out)
+        after = np.interp(end, time, signal_out)
+        step = after - before
+        if abs(step) < 1e-3:
+            raise FigureError(f"output did not follow the step at {start * 1e6:g} us")
+        inside = (time >= start) & (time <= end)
+        peak = np.max((signal_out[inside] - after) * np.sign(step))
+        worst = max(worst or 0.0, 100 * max(peak, 0.0) / abs(step))
+    if worst is None:
+        raise FigureError("input has no small step")
+    return worst
+
+
+def settle_time(time, supply, signal_in, signal_out, tolerance=10e-3):
+    """Time from the end of the supply ramp until |out - in| stays within tolerance.
+
+    Returns None where the output is still outside at the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    error = np.abs(np.asarray(signal_out, dtype=float) - np.asarray(signal_in, dtype=float))
+    ramp_end = time[np.argmax(supply >= 0.999 * supply[-1])]
+    if error[-1] >= tolerance:
+        return None
+    outside = np.nonzero(error >= tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    crossing = time[k] + (error[k] - tolerance) * (time[k + 1] - time[k]) / (error[k] - error[k + 1])
+    return max(crossing - ramp_end, 0.0)

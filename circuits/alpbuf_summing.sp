@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* alpbuf_summing.sp : folded-cascode summing stage with floating current source
+* ------------------------------------------------------------------------------
+
+.subckt alpbuf_summing dn1 dn2 dp1 dp2 gp gn vabp vabn vdd vss pbias nbias pcas ncas
+
+* top mirror, low-voltage cascode
+XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ lvt leaves room under gmir for three devices at 1.62 V
+XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ matches XM5; saturated at 0.14 V and 55 uA
+XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 1.75 uA/um at 35 uA, pcas unit length
+XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matches XM7
+
+* floating current source, copy of the class-AB control
+XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=47 l=0.35 ad=13.63 as=13.63 pd=94.58 ps=94.58  $ same size as the control's PMOS
+XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ same size as the control's NMOS
+
+* bottom sources, degenerated and cascoded
+XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ 0.6 uA/um, lifts the folding node above the degeneration
+XM12 gn   ncas dp2  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ matches XM11
+XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.6 ps=224.6       $ I_T/2 + 15 uA; L = 4 for flicker noise
+XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.6 ps=224.6       $ matches XM9
+XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=0.35 l=3                    $ about 4 kOhm, gm R near 2
+XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=0.35 l=3                    $ matches XRS9
+
+* sink reference, one seventh of a sink fed by one pbias unit
+XMRP nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pbias unit, 5 uA
+XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ one seventh of XM9
+XRSR snr  vss vss sky130_fd_pr__res_high_po w=0.35 l=21                    $ seven times XRS9
+
+* wire loads
+cwire_gmir  gmir  vss 15f
+cwire_nfl   nfl   vss 5f
+cwire_nsink nsink vss 10f
+
+.ends alpbuf_summing
