@@ -7,11 +7,11 @@
 * top mirror, low-voltage cascode
 XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ lvt leaves room under gmir for three devices at 1.62 V
 XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ matches XM5; saturated at 0.14 V and 55 uA
-XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ 1.75 uA/um at 35 uA, pcas unit length
-XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matches XM7
+XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6       $ wide for weak inversion, saturated at 0.13 V under gp at ff_hot
+XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6       $ matches XM7; its gm sets the compensation loop's inner pole
 
 * floating current source, copy of the class-AB control
-XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=47 l=0.35 ad=13.63 as=13.63 pd=94.58 ps=94.58  $ same size as the control's PMOS
+XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=67 l=0.5 ad=19.43 as=19.43 pd=134.6 ps=134.6   $ same size as the control's PMOS
 XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ same size as the control's NMOS
 
 * bottom sources, degenerated and cascoded
