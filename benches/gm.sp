@@ -23,10 +23,8 @@ vpdp2 dp2 dp2s 0
 * compensation and wire loads as in the top cell
 XCsn sn2 out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCsp sp2 out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCfp dn2 cfp sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XCfn dp2 cfn sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-XRfp cfp out 0 sky130_fd_pr__res_high_po w=1.41 l=7.6
-XRfn cfn out 0 sky130_fd_pr__res_high_po w=1.41 l=7.6
+XCfp dn2 out sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCfn dp2 out sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 cwire_out  out  0 60f
 cwire_inp  inp  0 20f
 cwire_inn  inn  0 20f
@@ -41,10 +39,8 @@ cwire_gn   gn   0 20f
 cwire_vabp vabp 0 10f
 cwire_vabn vabn 0 10f
 
-* load and loop break
-lbrk out inn 1G
-cbrk inn drive 1
-vac  drive 0 dc 0 ac 1
+* load and series injection
+vac  inn out dc 0 ac 1
 cl   out 0 30p
 rl   out 0 10k
 

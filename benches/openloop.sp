@@ -1,6 +1,6 @@
 * alpbuf open-loop gain, unity-gain bandwidth and phase margin over common mode
 * ------------------------------------------------------------------------------
-* openloop.sp : loop gain at every common mode, loop broken by 1 GH and 1 F
+* openloop.sp : loop gain at every common mode, series voltage injection
 * ------------------------------------------------------------------------------
 
 .include circuits/alpbuf.sp
@@ -11,11 +11,10 @@ vdd  vdd 0 {vdd}
 vin  src 0 {vdd/2}
 rsrc src inp 1k
 
-* buffer, load and loop break
+* buffer, load and series injection
+* The loop stays closed at DC, so every operating point is the follower's own.
 xdut inp inn out vdd 0 alpbuf
-lbrk out inn 1G
-cbrk inn drive 1
-vac  drive 0 dc 0 ac 1
+vac  inn out dc 0 ac 1
 cl   out 0 30p
 rl   out 0 10k
 

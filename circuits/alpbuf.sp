@@ -13,10 +13,8 @@ xout  gp gn out vabp vabn vdd vss pbias nbias alpbuf_output
 * compensation, bottom plates toward out
 XCsn sn2  out  sky130_fd_pr__cap_mim_m3_1 w=10 l=10        $ NMOS split node, 0.2 pF
 XCsp sp2  out  sky130_fd_pr__cap_mim_m3_1 w=10 l=10        $ PMOS split node, 0.2 pF
-XCfp dn2  cfp  sky130_fd_pr__cap_mim_m3_1 w=43 l=43        $ top folding node, 3.7 pF
-XCfn dp2  cfn  sky130_fd_pr__cap_mim_m3_1 w=43 l=43        $ bottom folding node, 3.7 pF
-XRfp cfp  out  vss sky130_fd_pr__res_high_po w=1.41 l=7.6  $ 2 kOhm damps the folding-node loop; margin to the 2.8 kOhm edge
-XRfn cfn  out  vss sky130_fd_pr__res_high_po w=1.41 l=7.6  $ matches XRfp
+XCfp dn2  out  sky130_fd_pr__cap_mim_m3_1 w=44 l=44        $ top folding node, 3.9 pF
+XCfn dp2  out  sky130_fd_pr__cap_mim_m3_1 w=44 l=44        $ bottom folding node, 3.9 pF
 
 * wire loads
 cwire_out  out  vss 60f

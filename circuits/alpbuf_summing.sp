@@ -7,8 +7,8 @@
 * top mirror, low-voltage cascode
 XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ lvt leaves room under gmir for three devices at 1.62 V
 XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ matches XM5; saturated at 0.14 V and 55 uA
-XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6       $ wide for weak inversion, saturated at 0.13 V under gp at ff_hot
-XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6       $ matches XM7; its gm sets the compensation loop's inner pole
+XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ weak inversion for headroom under gp at ff_hot and for gm
+XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ matches XM7; its gm sets the compensation loop's inner pole
 
 * floating current source, copy of the class-AB control
 XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=67 l=0.5 ad=19.43 as=19.43 pd=134.6 ps=134.6   $ same size as the control's PMOS
