@@ -40,7 +40,9 @@ cwire_vabp vabp 0 10f
 cwire_vabn vabn 0 10f
 
 * load and series injection
-vac  inn out dc 0 ac 1
+* chold grounds out for AC, so only inn moves and the drains stay put.
+vac   inn out dc 0 ac 1
+chold out 0 1
 cl   out 0 30p
 rl   out 0 10k
 
