@@ -17,15 +17,15 @@ XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 
 * bottom sources, degenerated and cascoded
 XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ 0.6 uA/um, lifts the folding node above the degeneration
 XM12 gn   ncas dp2  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ matches XM11
-XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.6 ps=224.6       $ I_T/2 + 15 uA; L = 4 for flicker noise
-XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.6 ps=224.6       $ matches XM9
-XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=1.41 l=15                   $ about 4 kOhm, gm R near 2; wide for matching
-XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=1.41 l=15                   $ matches XRS9
+XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.6 ps=256.6       $ 40 uA, above the PMOS pair's 26 uA a side; L = 4 for flicker noise
+XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.6 ps=256.6       $ matches XM9
+XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1                 $ about 3.5 kOhm, gm R near 2; wide for matching
+XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1                 $ matches XRS9
 
-* sink reference, one seventh of a sink fed by one pbias unit
+* sink reference, one eighth of a sink fed by one pbias unit
 XMRP nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pbias unit, 5 uA
-XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ one seventh of XM9
-XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ seven times XRS9
+XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ one eighth of XM9
+XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ eight times XRS9
 
 * wire loads
 cwire_gmir  gmir  vss 15f
