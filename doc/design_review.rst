@@ -32,30 +32,35 @@ The table lists every finding with its present state.
      - Fatal
      - NMOS pair carries mid-range and the upper end. Input devices in deep
        weak inversion, PMOS pair's well forward biased by a fixed current
-       sink, clamp reference taken from PMOS and NMOS replicas. Both pairs
-       conducting at mid-range at 1.62 V, -40 C cannot hold and is listed
-       as pending with the measured window.
+       sink, clamp reference taken from PMOS and NMOS replicas. The window
+       where both pairs carry 20 % of the tail is 130 mV wide at ss_cold,
+       below mid-supply. Both pairs conducting at mid-range at 1.62 V,
+       -40 C cannot hold and is listed as pending.
      - gm bench window_mv and pmos_share_mid_pct at every corner; follow
        setpoints 0.45 V and 0.6 V.
    * - R2
      - A 20 uA tail cannot give 0.4 mS of input Gm.
      - Serious
-     - I_T = 40 uA, Gm measured at 0.52 mS at tt mid-supply; compensation
-       sized from the measured Gm.
+     - PMOS tail 52 uA, NMOS share set by the clamp mirror; Gm measured at
+       0.47 mS at tt mid-supply (0.37 mS at ss_cold), short of the 0.5 mS
+       budget; compensation sized from the measured Gm.
      - gm bench gm_mid_ms; openloop ugb at tt and ss_hot.
    * - R3
      - IC of 1 at the full tail gives a 15.6 % gm step at the hand-over.
      - Serious
      - Input devices at IC 0.06 or less (NMOS) and deep weak inversion
-       (PMOS). The remaining gm error comes from the PMOS pair's poor
-       subthreshold slope, not from the hand-over; it is open.
+       (PMOS). The PMOS pair gets about 1.4 times the NMOS current for its
+       poorer subthreshold slope. Deviation 12.6 to 14.3 % at four corners,
+       23 % at ff_hot from the NMOS pair's drain headroom; open.
      - gm_flatness row at every corner (pending).
    * - R4
      - The 1.71 mV random-offset budget fails a 30-sample 3-sigma estimate
        about one run in three.
      - Serious
-     - Budget tightened to 1.24 mV in the plan. The present sigma is about
-       2 mV, so the offset row is open.
+     - Budget tightened to 1.24 mV in the plan. Sink degeneration resistors
+       widened after they proved the largest source. The present sigma is
+       about 1.8 mV in the NMOS range (3 sigma 5.3 mV at tt, 6.7 mV at
+       ss_cold), so the offset row is open.
      - offset row (pending); the 300-sample record is not built yet.
    * - R5
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
@@ -72,15 +77,17 @@ The table lists every finding with its present state.
    * - R7
      - Gain at 125 C falls to about 79 dB.
      - Serious
-     - First stage raised by wide top cascodes and long sinks. At ff_hot the
-       top cascodes still lose their headroom under gp, so the gain row is
+     - First stage raised by wide top cascodes and long sinks: 88 to 91 dB
+       at tt and the cold corners, 80.3 dB at ss_hot. At ff_hot the top
+       cascodes lose their headroom under gp (57.3 dB), so the gain row is
        open there.
      - gain row at ss_hot and ff_hot (pending).
    * - R8
      - The summing mirror pole lands near the UGB.
      - Serious
      - Mirror in pfet_01v8_lvt, 160/1 um, in weak inversion; sinks long and
-       degenerated so their gm stays under the input Gm.
+       degenerated so their gm stays under the input Gm. Margin 55.7 degrees
+       or more at four corners, 47 degrees at ff_hot.
      - phase_margin row over common mode (pending).
    * - R9
      - A swap of the halves of a split device would pass LVS.
@@ -92,10 +99,11 @@ The table lists every finding with its present state.
        substrate current is not simulated.
      - Serious
      - Well pulled down by a 0.25 uA sink, so the DC junction current is
-       bounded and the forward bias falls with temperature (0.59 V at -40 C,
-       0.08 V at 125 C). Common-mode steps still drive junction-current
-       peaks of 12 to 120 uA; open.
-     - Listed as pending with the measured peaks.
+       bounded and the forward bias falls with temperature (0.50 V at
+       ss_cold, 0.05 to 0.07 V at 125 C). Over setpoint steps and a 1 us
+       supply ramp the source-to-well peak still reaches 0.65 V at -40 C and
+       0.34 V at 125 C; no generator bounds the peaks yet; open.
+     - wellbias bench at every corner; listed as pending.
    * - S2
      - A model fitted to the buffer's own response matches its UGB by
        construction, and one pole misses the UGB spread over common mode.

@@ -7,3 +7,5 @@ that the core's start-up does not reach.
 
 Fix: the pcas sink mirrors the core's own NMOS diode node, which the start-up
 always brings up.
+
+Found in block-level supply-ramp transients of the bias schematic made while designing.

@@ -6,3 +6,5 @@ partly on and doubled the core current.
 
 Fix: four 0.42/8 um devices in series. The branch carries 0.19 to 0.59 uA
 once the core runs.
+
+Figures come from block-level transients of the bias schematic at the five corners, made while designing.

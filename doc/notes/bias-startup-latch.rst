@@ -8,3 +8,5 @@ off, and the core settled in a false state.
 
 Fix: the kick device pulls pbias to vss instead, so it only ever turns the
 PMOS mirror on. The start-up then releases at every corner (startup bench).
+
+Found in a block-level supply-ramp transient of the bias schematic at ss_cold, made while designing.

@@ -8,3 +8,5 @@ percent high.
 
 Fix: a full-size cascoded replica of the consumer stack. The two units now
 agree within 0.2 percent at every corner.
+
+Figures come from block-level transients of the bias schematic at the five corners, made while designing.

@@ -10,3 +10,5 @@ Small-signal margin said nothing about it.
 
 Fix: the resistors were removed. Every compensation change is now checked
 with the follow and step benches as well as openloop.
+
+Figures come from `signoff run signoff/alpbuf.toml` and `signoff sim` of the openloop and follow benches on the schematic.

@@ -7,8 +7,11 @@ output pair's current moved the margin by 3 degrees only. The first stage's
 transfer to gp shows a high-Q pole pair near 40 MHz, formed by the loop from
 out through the folding-node capacitor, the cascode and gp back to out.
 
-Fix so far: folding-node capacitors of 3.9 pF, which bring the margin to 49 to
-63 degrees at tt and the UGB to 6.4 to 10.5 MHz. The ugb and phase_margin rows
-are not met together yet. Raising the cascodes' gm and cutting the
-capacitance of the folding nodes (the PMOS pair's drains are about 1 pF) are
-the next steps.
+Fix so far: folding-node capacitors of 3.9 pF, top cascodes widened to
+160/0.5 um for gm, and the PMOS pair's drain halves cut to one 600/0.15 um
+finger, which took most of the capacitance off the bottom folding nodes. The
+margin is now 55.7 degrees or more at four corners and 47 degrees at ff_hot,
+with 5.4 to 12.1 MHz of UGB over the corners (signoff run, schematic). The
+ugb and phase_margin rows are not met together yet.
+
+The first figures come from `signoff sim signoff/alpbuf.toml openloop --corner tt` on the first-cut schematic and from .ac probes of gp; the present ones from `signoff run signoff/alpbuf.toml`.

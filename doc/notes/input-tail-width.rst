@@ -10,3 +10,5 @@ a summing-stage sink of W/L = 56/2 um on the 4/1 um nbias unit gave 55 uA for
 Fix: ratioed sources repeat the reference device (17 fingers in the tail, 1:1
 copies in the output stacks), or carry a local reference that is an exact
 slice of the source (the summing-stage sinks).
+
+Figures come from block-level operating points of the schematic and from the first whole-buffer operating point at tt.

@@ -7,3 +7,5 @@ a valid modelname" or a fatal parameter check: pfet_01v8 wider than about
 
 Fix: wide devices are split into fingers of at most 600 um, long narrow
 devices are at most 8 um long, and no lvt NMOS is narrower than 0.42 um.
+
+Each error was met in ngspice runs of the schematic while designing.

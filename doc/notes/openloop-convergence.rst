@@ -9,3 +9,5 @@ Fix: the openloop and gm benches inject the AC signal with a 0 V source in
 series between out and inn. The loop stays closed at DC, so each operating
 point is the follower's own, and the gain is still -v(out)/v(inn) because inn
 drives only gates.
+
+Seen in `signoff sim signoff/alpbuf.toml openloop --corner ff_cold` on the schematic.

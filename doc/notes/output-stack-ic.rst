@@ -10,3 +10,5 @@ rail).
 
 Fix: equal lengths in each loop (PMOS 0.35 um, NMOS 0.5 um) with the stacks
 in moderate inversion (IC 0.4 to 2.9). The IC budget is not met.
+
+Figures come from block-level runs of the output-stage schematic at the five corners, made while designing.

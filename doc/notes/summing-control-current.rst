@@ -10,3 +10,5 @@ Fix: the control devices and their copy in the summing stage are sized for
 35 uA, the value over most of the range. The output pair's quiescent current
 then rises where the PMOS pair conducts (about 300 uA at 0.3 V), which the
 power bench measures at 0.1 V.
+
+Figures come from whole-buffer operating points of the schematic at tt, made while designing.

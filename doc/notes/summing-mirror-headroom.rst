@@ -10,3 +10,5 @@ of the mirror made it worse.
 
 Fix: pfet_01v8_lvt mirror devices without degeneration, which lift the node
 to about 1.2 V at tt.
+
+Figures come from whole-buffer operating points of the schematic at tt, made while designing.
