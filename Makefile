@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FOLLOW  := build/signoff/alpbuf.sim.follow/spec/follow/tt
 
-.PHONY: setup sim test check clean
+.PHONY: setup sim test check wellbias clean
 
 # tools and packages
 setup: build/setup.stamp
@@ -33,7 +33,12 @@ check: test
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	$(MAKE) --no-print-directory wellbias || status=1; \
 	exit $$status
+
+# PMOS-pair well forward bias at every corner, recorded and not judged
+wellbias: setup
+	$(SIGNOFF) sim signoff/alpbuf.toml wellbias
 
 clean:
 	rm -rf build

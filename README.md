@@ -29,11 +29,38 @@ The top cell `alpbuf` (circuits/alpbuf.sp) has the ports inp, inn, out, vdd and 
 
 ## 2 Results
 
-The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/alpbuf.toml` made by `make check`. Nothing has been laid out yet.
+The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/alpbuf.toml` made by `make check` on 2026-12-24 (the table is copied from that run's spec/table.md). Nothing has been laid out yet, and the Verilog-A model is not built.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DC open-loop gain, output at mid-supply | at least 80 | 57.329 | dB | ff_hot | 57.329 | 91.096 | missed on the schematic |
+| DC open-loop gain, stretch | at least 95 | 57.329 | dB | ff_hot | 57.329 | 91.096 | missed on the schematic (stretch) |
+| Unity-gain bandwidth, worst over the input range | at least 8 | 5.3777 | MHz | ss_cold | 5.3777 | 12.132 | missed on the schematic |
+| Phase margin, worst over the input range | at least 55 | 46.99 | deg | ff_hot | 46.99 | 86.477 | missed on the schematic |
+| Input noise density at 1 kHz, mid-supply common mode, from .noise | at most 80 | 59.675 | nV/rtHz | ff_hot | 50.175 | 59.675 | met on the schematic |
+| Total input gm deviation from mid-range, 0.1 V to VDD - 0.1 V | at most 15 | 23.255 | % | ff_hot | 12.58 | 23.255 | missed on the schematic |
+| Total input gm deviation from mid-range, stretch | at most 8 | 23.255 | % | ff_hot | 12.58 | 23.255 | missed on the schematic (stretch) |
+| Untrimmed input offset at 3 sigma, at 0.1 V, mid-supply and VDD - 0.1 V | at least -6, at most 6 | -9.4229 | mV | ff_hot cm_fraction=1, 3sigma of 30 samples | -9.4229 | 6.506 | missed on the schematic |
+| Quiescent supply power, excluding the load current | at most 1.2 | 0.74373 | mW | tt | 0.57306 | 0.74373 | met on the schematic |
+| Worst settled error of setpoint steps across the input range, typical corner | at most 5 | 0.084 | mV | tt | 0.084 | 0.084 | met on the schematic |
+| Worst settled error of setpoint steps across the input range | at most 5 | 4.4514 | mV | ff_hot | 0.0626 | 4.4514 | met on the schematic |
+| Overshoot of 20 mV steps across the input range | at most 20 | 16.262 | % | ff_hot | 3.178 | 16.262 | met on the schematic |
+| Time after the supply ramp ends until the output is within 10 mV of the input | at most 10 | 1.0079 | us | ss_cold ramp_us=1 | 0 | 1.0079 | met on the schematic |
+| Verilog-A model against the transistors on unity-gain bandwidth | at most 10 |  | % |  |  |  | not measured |
 
 Rows that are not met are listed with their reasons in signoff/pending, which CI prints.
+
+The benches also record figures that no row judges. The next table gives them per corner, from the same run (gm bench) and from `make wellbias` (wellbias bench, peaks over the follow sequence and a 1 us supply ramp), all on the schematic.
+
+| Corner | gm at mid-supply (mS) | Window, both pairs at 20 % (mV) | PMOS share at mid-supply (%) | Peak source-to-well forward bias (V) | Settled forward bias at 0.1 V (V) |
+|---|---|---|---|---|---|
+| tt | 0.473 | 146 | 0.42 | 0.49 | 0.31 |
+| ss_cold | 0.371 | 130 | 1.30 | 0.64 (split node 0.67) | 0.50 |
+| ss_hot | 0.421 | 164 | 0.88 | 0.34 | 0.07 |
+| ff_cold | 0.499 | 131 | 0.22 | 0.65 (split node 0.67) | 0.46 |
+| ff_hot | 0.557 | 164 | 0.29 | 0.32 | 0.05 |
+
+The specification asks for both pairs to conduct together at mid-range at 1.62 V and -40 C. With a pfet_01v8 pair this cannot hold: the pairs overlap in a window below mid-supply, and at mid-supply the PMOS pair carries 1.3 % of the tail at ss_cold. The statement stays on the pending list.
 
 ## 3 Set-up and use
 
