@@ -12,7 +12,7 @@ P = dict(
     nt=21,                      # split tail fingers
     wm=200, wmc=800, lm=4,      # clamp mirror diode lower / upper total W, L
     nmd=3, nmo=4,               # diode and output unit counts
-    dump=(24, 4),               # lvt bypass diode W, L
+    dump=(28, 4),               # lvt bypass diode W, L
     wrp=300, wrn=75,            # replica halves
     ra=240, rb=130,             # string resistor lengths (w=0.35)
 )

@@ -42,7 +42,7 @@ The table lists every finding with its present state.
      - A 20 uA tail cannot give 0.4 mS of input Gm.
      - Serious
      - PMOS tail 52 uA, NMOS share set by the clamp mirror; Gm measured at
-       0.47 mS at tt mid-supply (0.37 mS at ss_cold), short of the 0.5 mS
+       0.46 mS at tt mid-supply (0.34 mS at ss_cold), short of the 0.5 mS
        budget; compensation sized from the measured Gm.
      - gm bench gm_mid_ms; openloop ugb at tt and ss_hot.
    * - R3
@@ -50,17 +50,18 @@ The table lists every finding with its present state.
      - Serious
      - Input devices at IC 0.06 or less (NMOS) and deep weak inversion
        (PMOS). The PMOS pair gets about 1.4 times the NMOS current for its
-       poorer subthreshold slope. Deviation 12.6 to 14.3 % at four corners,
-       23 % at ff_hot from the NMOS pair's drain headroom; open.
-     - gm_flatness row at every corner (pending).
+       poorer subthreshold slope, with a bypass share on the clamp mirror
+       that falls with temperature. Deviation 8.7 to 12.4 %, worst at tt;
+       the row is met, the 8 % stretch is not.
+     - gm_flatness row at every corner.
    * - R4
      - The 1.71 mV random-offset budget fails a 30-sample 3-sigma estimate
        about one run in three.
      - Serious
      - Budget tightened to 1.24 mV in the plan. Sink degeneration resistors
        widened after they proved the largest source. The present sigma is
-       about 1.8 mV in the NMOS range (3 sigma 5.3 mV at tt, 6.7 mV at
-       ss_cold), so the offset row is open.
+       about 1.9 mV at tt and 2.4 mV at ss_cold in the NMOS range (3 sigma
+       5.6 mV at tt, 7.2 mV at ss_cold), so the offset row is open.
      - offset row (pending); the 300-sample record is not built yet.
    * - R5
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
@@ -77,18 +78,18 @@ The table lists every finding with its present state.
    * - R7
      - Gain at 125 C falls to about 79 dB.
      - Serious
-     - First stage raised by wide top cascodes and long sinks: 88 to 91 dB
-       at tt and the cold corners, 80.3 dB at ss_hot. At ff_hot the top
-       cascodes lose their headroom under gp (57.3 dB), so the gain row is
-       open there.
+     - First stage raised by wide top cascodes and long sinks: 83 to 87 dB
+       at tt, ss_hot and the cold corners. At ff_hot the top cascode keeps
+       only 0.09 V under gp (63.2 dB), so the gain row is open there after
+       three recorded attempts.
      - gain row at ss_hot and ff_hot (pending).
    * - R8
      - The summing mirror pole lands near the UGB.
      - Serious
      - Mirror in pfet_01v8_lvt, 160/1 um, in weak inversion; sinks long and
-       degenerated so their gm stays under the input Gm. Margin 55.7 degrees
-       or more at four corners, 47 degrees at ff_hot.
-     - phase_margin row over common mode (pending).
+       degenerated so their gm stays under the input Gm. Margin 58.3 degrees
+       or more at every corner and common mode.
+     - phase_margin row over common mode.
    * - R9
      - A swap of the halves of a split device would pass LVS.
      - Serious
