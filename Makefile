@@ -21,7 +21,7 @@ build/setup.stamp: requirements.txt
 # main job: setpoint steps at the typical corner
 sim: setup
 	$(SIGNOFF) sim signoff/alpbuf.toml follow --corner tt
-	@echo "waveform: $(FOLLOW)/follow.dat (columns time, inp, out)"
+	@echo "waveform: $(FOLLOW)/follow.dat (columns time, src, inp, out)"
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -57,7 +57,7 @@ XR2    zn    vss   vss sky130_fd_pr__res_high_po w=0.35 l=63 $ sets the ncas uni
 *------------------------------------------------------------------------------
 * pcas generator
 *------------------------------------------------------------------------------
-XR3    vdd   zp    vss sky130_fd_pr__res_high_po w=0.35 l=61.6 $ sets the pcas unit source near VDD - 0.25 V
+XR3    vdd   zp    vss sky130_fd_pr__res_high_po w=0.35 l=61.6 $ PTAT drop of 0.7 x 0.25 V under VDD: the top folding cascodes keep their headroom at ff and 125 C
 XMG7   pcas  pcas  zp    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5x the unit density, trims the PTAT slope
 XMG8   pcas  nb1   vss   vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_U / 2 from nb1, because an nbias sink locks with nbias
 

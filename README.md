@@ -29,23 +29,23 @@ The top cell `alpbuf` (circuits/alpbuf.sp) has the ports inp, inn, out, vdd and 
 
 ## 2 Results
 
-The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/alpbuf.toml` made by `make check` on 2026-12-24 (the table is copied from that run's spec/table.md). Nothing has been laid out yet, and the Verilog-A model is not built.
+The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/alpbuf.toml` made by `make check` on 2026-12-24 (the table is copied from that run's spec/table.md). The run is the `bash .ci/run` of a fresh clone whose time is given in section 3. Nothing has been laid out yet, and the Verilog-A model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC open-loop gain, output at mid-supply | at least 80 | 57.329 | dB | ff_hot | 57.329 | 91.096 | missed on the schematic |
-| DC open-loop gain, stretch | at least 95 | 57.329 | dB | ff_hot | 57.329 | 91.096 | missed on the schematic (stretch) |
-| Unity-gain bandwidth, worst over the input range | at least 8 | 5.3777 | MHz | ss_cold | 5.3777 | 12.132 | missed on the schematic |
-| Phase margin, worst over the input range | at least 55 | 46.99 | deg | ff_hot | 46.99 | 86.477 | missed on the schematic |
-| Input noise density at 1 kHz, mid-supply common mode, from .noise | at most 80 | 59.675 | nV/rtHz | ff_hot | 50.175 | 59.675 | met on the schematic |
-| Total input gm deviation from mid-range, 0.1 V to VDD - 0.1 V | at most 15 | 23.255 | % | ff_hot | 12.58 | 23.255 | missed on the schematic |
-| Total input gm deviation from mid-range, stretch | at most 8 | 23.255 | % | ff_hot | 12.58 | 23.255 | missed on the schematic (stretch) |
-| Untrimmed input offset at 3 sigma, at 0.1 V, mid-supply and VDD - 0.1 V | at least -6, at most 6 | -9.4229 | mV | ff_hot cm_fraction=1, 3sigma of 30 samples | -9.4229 | 6.506 | missed on the schematic |
-| Quiescent supply power, excluding the load current | at most 1.2 | 0.74373 | mW | tt | 0.57306 | 0.74373 | met on the schematic |
-| Worst settled error of setpoint steps across the input range, typical corner | at most 5 | 0.084 | mV | tt | 0.084 | 0.084 | met on the schematic |
-| Worst settled error of setpoint steps across the input range | at most 5 | 4.4514 | mV | ff_hot | 0.0626 | 4.4514 | met on the schematic |
-| Overshoot of 20 mV steps across the input range | at most 20 | 16.262 | % | ff_hot | 3.178 | 16.262 | met on the schematic |
-| Time after the supply ramp ends until the output is within 10 mV of the input | at most 10 | 1.0079 | us | ss_cold ramp_us=1 | 0 | 1.0079 | met on the schematic |
+| DC open-loop gain, output at mid-supply | at least 80 | 63.248 | dB | ff_hot | 63.248 | 86.643 | missed on the schematic |
+| DC open-loop gain, stretch | at least 95 | 63.248 | dB | ff_hot | 63.248 | 86.643 | missed on the schematic (stretch) |
+| Unity-gain bandwidth, worst over the input range | at least 8 | 5.3434 | MHz | ss_cold | 5.3434 | 12.698 | missed on the schematic |
+| Phase margin, worst over the input range | at least 55 | 58.31 | deg | ff_cold | 58.31 | 83.719 | met on the schematic |
+| Input noise density at 1 kHz, mid-supply common mode, from .noise | at most 80 | 64.474 | nV/rtHz | ff_hot | 52.374 | 64.474 | met on the schematic |
+| Total input gm deviation from mid-range, 0.1 V to VDD - 0.1 V | at most 15 | 12.418 | % | tt | 8.717 | 12.418 | met on the schematic |
+| Total input gm deviation from mid-range, stretch | at most 8 | 12.418 | % | tt | 8.717 | 12.418 | missed on the schematic (stretch) |
+| Untrimmed input offset at 3 sigma, at 0.1 V, mid-supply and VDD - 0.1 V | at least -6, at most 6 | -7.1851 | mV | ss_cold cm_fraction=0.5, 3sigma of 30 samples | -7.1851 | 6.9705 | missed on the schematic |
+| Quiescent supply power, excluding the load current | at most 1.2 | 0.73506 | mW | tt | 0.56693 | 0.73506 | met on the schematic |
+| Worst settled error of setpoint steps across the input range, typical corner | at most 5 | 0.1193 | mV | tt | 0.1193 | 0.1193 | met on the schematic |
+| Worst settled error of setpoint steps across the input range | at most 5 | 2.6087 | mV | ff_hot | 0.104 | 2.6087 | met on the schematic |
+| Overshoot of 20 mV steps across the input range | at most 20 | 10.444 | % | ff_cold | 3.378 | 10.444 | met on the schematic |
+| Time after the supply ramp ends until the output is within 10 mV of the input | at most 10 | 0.9926 | us | ss_cold ramp_us=1 | 0 | 0.9926 | met on the schematic |
 | Verilog-A model against the transistors on unity-gain bandwidth | at most 10 |  | % |  |  |  | not measured |
 
 Rows that are not met are listed with their reasons in signoff/pending, which CI prints.
@@ -54,13 +54,13 @@ The benches also record figures that no row judges. The next table gives them pe
 
 | Corner | gm at mid-supply (mS) | Window, both pairs at 20 % (mV) | PMOS share at mid-supply (%) | Peak source-to-well forward bias (V) | Settled forward bias at 0.1 V (V) |
 |---|---|---|---|---|---|
-| tt | 0.473 | 146 | 0.42 | 0.49 | 0.31 |
-| ss_cold | 0.371 | 130 | 1.30 | 0.64 (split node 0.67) | 0.50 |
-| ss_hot | 0.421 | 164 | 0.88 | 0.34 | 0.07 |
-| ff_cold | 0.499 | 131 | 0.22 | 0.65 (split node 0.67) | 0.46 |
-| ff_hot | 0.557 | 164 | 0.29 | 0.32 | 0.05 |
+| tt | 0.457 | 145 | 0.45 | 0.49 | 0.31 |
+| ss_cold | 0.343 | 131 | 1.45 | 0.64 (split node 0.67) | 0.50 |
+| ss_hot | 0.424 | 163 | 0.93 | 0.34 | 0.07 |
+| ff_cold | 0.463 | 130 | 0.25 | 0.65 (split node 0.67) | 0.46 |
+| ff_hot | 0.551 | 164 | 0.30 | 0.32 | 0.05 |
 
-The specification asks for both pairs to conduct together at mid-range at 1.62 V and -40 C. With a pfet_01v8 pair this cannot hold: the pairs overlap in a window below mid-supply, and at mid-supply the PMOS pair carries 1.3 % of the tail at ss_cold. The statement stays on the pending list.
+The specification asks for both pairs to conduct together at mid-range at 1.62 V and -40 C. With a pfet_01v8 pair this cannot hold: the pairs overlap in a window below mid-supply, and at mid-supply the PMOS pair carries 1.45 % of the tail at ss_cold. The statement stays on the pending list.
 
 ## 3 Set-up and use
 
@@ -71,7 +71,7 @@ On a fresh machine of the project's kind, two commands do all set-up and work:
 | `make sim` | Installs the Python packages, then runs the main job: the follow bench at the typical corner. It prints the settled error and where the waveform lies (build/signoff/alpbuf.sim.follow/spec/follow/tt/follow.dat, columns time, src, inp, out) |
 | `make check` | Installs the Python packages, runs the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took CI_TIME on 8 cores.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 123 s on 8 cores (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-24).
 
 The project needs these tools on the machine: ngspice 45, the SKY130 kit under $PDK_ROOT, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` runs the benches at every corner, judges each figure against the locked rows and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
 
