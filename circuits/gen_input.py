@@ -60,17 +60,17 @@ w, lp = P['wp'], P['lp']
 for side, gate, d, s in (("1", "inn", "dp1", "sp1"), ("2", "inp", "dp2", "sp2")):
     for k in range(P['nfp']):
         note = "long source half, saturated under the drain half" if (side == "1" and k == 0) else ""
-        L.append(mos(f"MP{side}S{k}", s, gate, "tail", WP, P.get('devp', "pfet_01v8"), w, P.get('lps', lp), note))
-    for k in range(P.get('nfpd', P['nfp'])):
-        L.append(mos(f"MP{side}D{k}", d, gate, s, WP, P.get('devpd', P.get('devp', "pfet_01v8")), P.get('wpd', w), P.get('lpd', lp)))
+        L.append(mos(f"MP{side}S{k}", s, gate, "tail", WP, P.get('devp', "pfet_01v8"), w, P['lps'], note))
+    for k in range(P['nfpd']):
+        L.append(mos(f"MP{side}D{k}", d, gate, s, WP, P.get('devpd', P.get('devp', "pfet_01v8")), P.get('wpd', w), P['lpd']))
 L.append("")
 
 L.append("* Current clamp")
 for k in range(P['nfc']):
-    L.append(mos(f"MCS{k}", "sc", "vref", "tail", WP, P.get('devp', "pfet_01v8"), w, P.get('lps', lp),
+    L.append(mos(f"MCS{k}", "sc", "vref", "tail", WP, P.get('devp', "pfet_01v8"), w, P['lps'],
                  f"{P['nfc']} pair-device fingers; with vref they set the hand-over point" if k == 0 else ""))
 for k in range(P['nfc']):
-    L.append(mos(f"MCD{k}", "clamp", "vref", "sc", WP, P.get('devpd', P.get('devp', "pfet_01v8")), P.get('wpd', w), P.get('lpd', lp)))
+    L.append(mos(f"MCD{k}", "clamp", "vref", "sc", WP, P.get('devpd', P.get('devp', "pfet_01v8")), P.get('wpd', w), P['lpd']))
 L.append("")
 
 L.append("* Clamp mirror")
