@@ -67,7 +67,10 @@ The table lists every finding with its present state.
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
      - Serious
      - pfet_01v8_lvt output PMOS, control device and stack; nfet_01v8_lvt in
-       the NMOS loop. Stacks sit at 1.48 V and 1.50 V at ss_cold.
+       the NMOS loop. At ss_cold and mid-supply the vabp stack takes 1.51 V
+       of the 1.62 V supply, leaving 0.11 V across its nbias sink, and the
+       vabn stack 1.28 V (operating point of the openloop deck at ss_cold
+       from the CI run of 2026-12-24, schematic).
      - follow and step at ss_cold; startup at ramp_us = 1 at ss_cold.
    * - R6
      - The UGB budget left out the resistor's temperature coefficient.
