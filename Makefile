@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FOLLOW  := build/signoff/alpbuf.sim.follow/spec/follow/tt
+CROSSINGS := ss_cold ss_cold_vdd_high ff_hot_vdd_low ss_cold_rc_low ff_hot_rc_high
 
-.PHONY: setup sim test check wellbias clean
+.PHONY: setup sim test check wellbias crossings clean
 
 # tools and packages
 setup: build/setup.stamp
@@ -39,6 +40,19 @@ check: test
 # PMOS-pair well forward bias at every corner, recorded and not judged
 wellbias: setup
 	$(SIGNOFF) sim signoff/alpbuf.toml wellbias
+
+# shortest benches at the crossing corners, one run each, into doc/crossings.rst
+# signoff sim exits 1 on a missed row, so its status is not used. The generator
+# fails on any figure that was not measured.
+crossings: setup
+	rm -rf build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  $(SIGNOFF) sim crossings/alpbuf_crossings.toml openloop gm follow startup \
+	    --corner $$corner -j 2 --out build/crossings/$$corner || true; \
+	done
+	$(PYTHON) -m alpbuf_meas.crossings crossings/alpbuf_crossings.toml build/crossings \
+	  doc/crossings.rst $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -70,6 +70,8 @@ def startup(folder):
         print(f"# output still outside 10 mV at the end of the record; figure is the whole window")
         settle = window
     print(f"settle_us = {settle * 1e6:.4f}")
+    peak = figures.ramp_peak(data["time"], data["vsup"], data["inp"], data["out"])
+    print(f"peak_mv = {peak * 1e3:.2f}")
 
 
 BENCHES = {"openloop": openloop, "gm": gm, "noise": noise, "follow": follow,

@@ -199,3 +199,23 @@ def settle_time(time, supply, signal_in, signal_out, tolerance=10e-3):
     k = outside[-1]
     crossing = time[k] + (error[k] - tolerance) * (time[k + 1] - time[k]) / (error[k] - error[k + 1])
     return max(crossing - ramp_end, 0.0)
+
+
+def ramp_peak(time, supply, signal_in, signal_out, hold=1e-6):
+    """Peak of out above in, in volts, from the start of the supply ramp to the end of the record.
+
+    The supply must sit at its final value for the last hold seconds of the
+    record, so the whole ramp is covered. The result is negative where out
+    never rises above in.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    excess = np.asarray(signal_out, dtype=float) - np.asarray(signal_in, dtype=float)
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise FigureError("time points must rise")
+    if supply[-1] - supply[0] < 0.5:
+        raise FigureError(f"supply moves only from {supply[0]:.3f} to {supply[-1]:.3f} V, no ramp")
+    ramp_end = np.argmax(supply >= 0.999 * supply[-1])
+    if time[-1] - time[ramp_end] < hold:
+        raise FigureError("record ends before the supply ramp does")
+    return np.max(excess)

@@ -3,6 +3,11 @@
 * gm.sp : input-stage gm, pair currents and overlap window
 * ------------------------------------------------------------------------------
 
+* leaves other than the input stage, for the input stage's own configuration
+.include circuits/alpbuf_bias.sp
+.include circuits/alpbuf_summing.sp
+.include circuits/alpbuf_output.sp
+
 .param vdd=1.8
 
 * supply and source

@@ -34,5 +34,19 @@ let power_high = level*(-supply_high - out_high/10k)*1000
 echo "power_mw = $&power_low"
 echo "power_mw = $&power_mid"
 echo "power_mw = $&power_high"
+
+* class-AB stack headroom
+let foot_p = v(xdut.vabp)
+let foot_n = v(vdd) - v(xdut.vabn)
+meas tran foot_p_low min foot_p from=5u to=9u
+meas tran foot_p_mid min foot_p from=15u to=19u
+meas tran foot_p_high min foot_p from=25u to=29u
+meas tran foot_n_low min foot_n from=5u to=9u
+meas tran foot_n_mid min foot_n from=15u to=19u
+meas tran foot_n_high min foot_n from=25u to=29u
+let stack_p_mv = min(foot_p_low, min(foot_p_mid, foot_p_high))*1000
+let stack_n_mv = min(foot_n_low, min(foot_n_mid, foot_n_high))*1000
+echo "stack_p_mv = $&stack_p_mv"
+echo "stack_n_mv = $&stack_n_mv"
 .endc
 .end

@@ -1,11 +1,20 @@
-* alpbuf PMOS-pair well forward bias over setpoint steps and the supply ramp
+* alpbuf PMOS-pair well forward bias and substrate current over setpoint steps and the supply ramp
 * ------------------------------------------------------------------------------
-* wellbias.sp : peak source-to-well and split-node-to-well forward voltage
+* wellbias.sp : well forward bias and parasitic PNP substrate current
 * ------------------------------------------------------------------------------
 
 .include circuits/alpbuf.sp
 .param vdd=1.8
 .param edge=20n
+
+* p+ area in wellp, um2
+* Sums of ad and as over the devices of alpbuf_input with their body on
+* wellp, drains left out. test_wellbias_areas checks them against the circuit.
+.param area_tail  = 1044
+.param area_sp1   = 348
+.param area_sp2   = 348
+.param area_sc    = 1392
+.param area_unit  = 11.56
 
 * supply ramp, then 0.1, 0.45, 0.6, VDD/2, VDD - 0.1 V and back, 5 us each
 vdd  vdd 0 pwl(0 0 1u {vdd})
@@ -25,9 +34,38 @@ xdut inp out out vdd 0 alpbuf
 cl   out 0 30p
 rl   out 0 10k
 
+* vertical PNP under the well
+* Emitters are the p+ nets of the well (the clamp's split node sc too), the
+* base is the well and the collector is the substrate. The base goes straight
+* to wellp, because the fixed sink is the well's only way out: the base
+* current is part of the sink's current, the MOS junction diodes carry the
+* rest, and the collector current comes on top, drawn from the emitter nets.
+* Each unit also puts its well-to-substrate capacitance (about 14 fF) on
+* wellp, which the circuit leaves out, so the forward-bias peaks include it.
+* m and mult are set as the kit's own schematic symbol sets them.
+xq_tail sub_tail xdut.xin.wellp xdut.xin.tail sky130_fd_pr__pnp_05v5_W3p40L3p40
++ m={area_tail/area_unit} mult={area_tail/area_unit}
+xq_sp1  sub_sp1  xdut.xin.wellp xdut.xin.sp1  sky130_fd_pr__pnp_05v5_W3p40L3p40
++ m={area_sp1/area_unit}  mult={area_sp1/area_unit}
+xq_sp2  sub_sp2  xdut.xin.wellp xdut.sp2      sky130_fd_pr__pnp_05v5_W3p40L3p40
++ m={area_sp2/area_unit}  mult={area_sp2/area_unit}
+xq_sc   sub_sc   xdut.xin.wellp xdut.xin.sc   sky130_fd_pr__pnp_05v5_W3p40L3p40
++ m={area_sc/area_unit}   mult={area_sc/area_unit}
+vsub_tail sub_tail 0 0
+vsub_sp1  sub_sp1  0 0
+vsub_sp2  sub_sp2  0 0
+vsub_sc   sub_sc   0 0
+
 .control
 save v(xdut.xin.tail) v(xdut.xin.wellp) v(xdut.xin.sp1) v(xdut.sp2)
++ i(vsub_tail) i(vsub_sp1) i(vsub_sp2) i(vsub_sc)
++ @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
++ @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]  @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
++ @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]  @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
++ @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]   @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc]
 tran 5n 50u
+
+* forward bias
 let tail_fwd = v(xdut.xin.tail) - v(xdut.xin.wellp)
 let split1_fwd = v(xdut.xin.sp1) - v(xdut.xin.wellp)
 let split2_fwd = v(xdut.sp2) - v(xdut.xin.wellp)
@@ -41,5 +79,50 @@ let tail_dc_mv = tail_settled*1000
 echo "tail_fwd_mv = $&tail_fwd_mv"
 echo "split_fwd_mv = $&split_fwd_mv"
 echo "tail_dc_mv = $&tail_dc_mv"
+
+* injected substrate current
+* The collector terminal also carries the displacement current of the
+* model's well-to-substrate capacitance (cqbc), which every well draws on a
+* supply ramp. Only the transport current counts against the budget.
+let inject_tail = @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let inject_sp1 = @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let inject_sp2 = @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let inject_sc = @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let substrate = inject_tail + inject_sp1 + inject_sp2 + inject_sc
+let terminal = i(vsub_tail) + i(vsub_sp1) + i(vsub_sp2) + i(vsub_sc)
+meas tran sub_peak max substrate
+meas tran sub_tail_peak max inject_tail
+meas tran sub_sp1_peak max inject_sp1
+meas tran sub_sp2_peak max inject_sp2
+meas tran sub_sc_peak max inject_sc
+meas tran terminal_peak max terminal
+
+* Steady value: the worst of the last microsecond of every hold, because the
+* well recharges slowly through its sink after a step.
+let steady = 0
+meas tran hold_avg avg substrate from=9u to=10u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=14u to=15u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=19u to=20u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=24u to=25u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=29u to=30u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=34u to=35u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=39u to=40u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=44u to=45u
+let steady = max(steady, hold_avg)
+meas tran hold_avg avg substrate from=49u to=50u
+let steady = max(steady, hold_avg)
+let substrate_ua = steady*1e6
+let substrate_peak_ua = sub_peak*1e6
+let terminal_peak_ua = terminal_peak*1e6
+echo "substrate_ua = $&substrate_ua"
+echo "substrate_peak_ua = $&substrate_peak_ua"
+echo "substrate_terminal_peak_ua = $&terminal_peak_ua"
 .endc
 .end

@@ -183,3 +183,43 @@ def test_output_that_never_settles_gives_none():
     supply = np.clip(TIME / 1e-6, 0, 1) * 1.8
     signal_in = np.full_like(TIME, 0.9)
     assert figures.settle_time(TIME, supply, signal_in, signal_in - 0.05) is None
+
+
+def _bump(centre, height, width=0.2e-6):
+    return height * np.exp(-(((TIME - centre) / width) ** 2))
+
+
+def test_ramp_peak_of_one_bump():
+    supply = np.clip(TIME / 1e-6, 0, 1) * 1.8
+    signal_in = np.full_like(TIME, 0.9)
+    signal_out = signal_in + _bump(1.2e-6, 0.5)
+    assert figures.ramp_peak(TIME, supply, signal_in, signal_out) == pytest.approx(0.5, rel=0.01)
+
+
+def test_ramp_peak_counts_only_the_excess_above_the_input():
+    supply = np.clip(TIME / 1e-6, 0, 1) * 1.8
+    signal_in = np.full_like(TIME, 0.9)
+    signal_out = signal_in - _bump(0.5e-6, 0.6) + _bump(2e-6, 0.1)
+    assert figures.ramp_peak(TIME, supply, signal_in, signal_out) == pytest.approx(0.1, rel=0.01)
+
+
+@pytest.mark.parametrize("heights", [(0.2, 0.45), (0.45, 0.2)])
+def test_ramp_peak_takes_the_higher_bump_either_way(heights):
+    supply = np.clip(TIME / 1e-6, 0, 1) * 1.8
+    signal_in = np.full_like(TIME, 0.9)
+    signal_out = signal_in + _bump(0.6e-6, heights[0]) + _bump(3e-6, heights[1])
+    assert figures.ramp_peak(TIME, supply, signal_in, signal_out) == pytest.approx(0.45, rel=0.01)
+
+
+def test_ramp_peak_without_a_ramp_fails():
+    supply = np.full_like(TIME, 1.8)
+    signal_in = np.full_like(TIME, 0.9)
+    with pytest.raises(figures.FigureError):
+        figures.ramp_peak(TIME, supply, signal_in, signal_in + _bump(1e-6, 0.3))
+
+
+def test_ramp_peak_of_a_record_cut_during_the_ramp_fails():
+    supply = np.clip(TIME / 40e-6, 0, 1) * 1.8
+    signal_in = np.full_like(TIME, 0.9)
+    with pytest.raises(figures.FigureError):
+        figures.ramp_peak(TIME, supply, signal_in, signal_in + _bump(1e-6, 0.3))

@@ -62,3 +62,22 @@ def test_command_without_data_fails(tmp_path, bench, capsys):
 def test_command_with_garbled_data_fails(tmp_path):
     (tmp_path / "step.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
     assert main(["alpbuf_meas", "step", str(tmp_path)]) == 1
+
+
+def test_startup_command_prints_settling_and_peak(tmp_path, capsys):
+    time = np.arange(0, 12e-6, 5e-9)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.8
+    signal_in = np.full_like(time, 0.9)
+    signal_out = signal_in + 0.7 * np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6)
+    _write(tmp_path / "startup.dat", ["time", "vsup", "inp", "out"], [time, supply, signal_in, signal_out])
+    assert main(["alpbuf_meas", "startup", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("settle_us = ")[1].split()[0]) == pytest.approx(np.log(70), rel=0.01)
+    assert float(printed.split("peak_mv = ")[1].split()[0]) == pytest.approx(700, rel=0.01)
+
+
+def test_startup_command_without_output_column_fails(tmp_path):
+    time = np.arange(0, 12e-6, 5e-9)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.8
+    _write(tmp_path / "startup.dat", ["time", "vsup", "inp"], [time, supply, supply / 2])
+    assert main(["alpbuf_meas", "startup", str(tmp_path)]) == 1
