@@ -12,9 +12,11 @@ from alpbuf_meas import figures, wrdata
 
 def openloop(folder):
     data = wrdata.read(os.path.join(folder, "openloop.dat"),
-                       ["frequency", "out_re", "out_im", "inn_re", "inn_im", "cm", "vsup"])
+                       ["frequency", "out_re", "out_im", "inn_re", "inn_im", "gp_re", "gp_im", "cm", "vsup"])
     vdd = data["vsup"][0]
-    gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
+    inverting = data["inn_re"] + 1j * data["inn_im"]
+    gain = -(data["out_re"] + 1j * data["out_im"]) / inverting
+    gate = (data["gp_re"] + 1j * data["gp_im"]) / inverting
     printed_gain = False
     starts = [0] + list(np.nonzero(np.diff(data["frequency"]) < 0)[0] + 1) + [len(gain)]
     for first, last in zip(starts[:-1], starts[1:]):
@@ -27,6 +29,12 @@ def openloop(folder):
             printed_gain = True
         print(f"ugb_mhz = {unity / 1e6:.4f}")
         print(f"pm_deg = {margin:.3f}")
+        pair = figures.pole_pair(data["frequency"][rows], gain[rows], gate[rows], unity)
+        print(f"# cm {cm:.3f} V: pair {pair.frequency / 1e6:.2f} MHz ({pair.frequency / unity:.2f} x ugb), "
+              f"damping {pair.damping:.3f}, {pair.order} poles within {100 * pair.error:.2f}% "
+              f"from {pair.low / 1e6:.2f} to {pair.high / 1e6:.1f} MHz")
+        print(f"pair_mhz = {pair.frequency / 1e6:.4f}")
+        print(f"pair_damping = {pair.damping:.4f}")
     if not printed_gain:
         raise figures.FigureError("no sweep at mid-supply")
 

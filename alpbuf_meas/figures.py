@@ -2,7 +2,11 @@
 # figures.py : bench figures from simulated waveforms and sweeps
 # ------------------------------------------------------------------------------
 
+from collections import namedtuple
+
 import numpy as np
+
+from alpbuf_meas import vectfit
 
 
 class FigureError(Exception):
@@ -41,6 +45,125 @@ def loop_figures(frequency, gain):
     phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
 
     return 20 * np.log10(magnitude[0]), unity, 180 + phase_unity
+
+
+# ==============================================================================
+# Pole pair above the unity-gain frequency
+# ==============================================================================
+
+PolePair = namedtuple("PolePair", "frequency damping error order low high")
+
+
+def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=12, error_limit=0.02,
+              floor=0.2, orders=range(4, 24, 2)):
+    """Complex pole pair that dominates the loop above the unity-gain frequency.
+
+    loop is the loop gain and gate the transfer from the amplifier's input to
+    the output gate gp, both taken against the inverting input in the same
+    sweep. Both are ratios to the same node voltage, so they share their
+    poles. Fitting them with common poles keeps a pole that one of them nearly
+    cancels with a zero, as the transfer to gp does in the PMOS range.
+
+    The fit is vector fitting with relative weights from low x unity to
+    high x unity. A model with one real pole, one zero and one complex pair
+    missed the transfer to gp of the buffer by up to 40%, because the folding,
+    split and class-AB nodes put more poles and zeros inside that band. At the
+    slow corners the pair lies near 9 x unity, so the band reaches 20 x unity
+    and the pair is looked for up to ceiling x unity. The order rises in steps
+    of two poles until both transfers are met within error_limit and the next
+    order gives the same pair (fn within 2%, damping within 0.02). Where the
+    lowest order that meets error_limit needs no complex pair, there is none
+    to report and the fit fails.
+
+    A pair counts where its own term reaches floor of the fitted transfer at
+    its natural frequency in either transfer, so a pole that a nearby zero
+    cancels is passed over. Of the pairs that count, the least damped is
+    taken. Pairs damped within 0.05 of it cannot be told apart by their
+    damping, and the lowest in frequency of them is taken, because it costs
+    the most phase at the unity-gain frequency. Damping is negative for a pair
+    in the right half-plane.
+
+    Returns PolePair(fn in Hz, damping, worst relative error of the fit,
+    number of poles, band edges in Hz).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    gate = np.asarray(gate, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise FigureError("frequency points must rise")
+    if not unity > 0:
+        raise FigureError("unity-gain frequency is not positive")
+    if frequency[0] > low * unity or frequency[-1] < high * unity:
+        raise FigureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                          f"{low * unity:g} to {high * unity:g} Hz")
+    band = (frequency >= low * unity) & (frequency <= high * unity)
+    s = 1j * frequency[band] / unity
+    responses = [loop[band], gate[band]]
+    if any(np.any(np.abs(response) == 0) for response in responses):
+        raise FigureError("a transfer is zero inside the fitting band")
+
+    # order rises until the pair settles
+    previous = None
+    notes = []
+    for order in orders:
+        try:
+            poles, residues, constants, models = vectfit.fit(s, responses, _start(order, low, high))
+        except vectfit.FitError as error:
+            notes.append(f"{order} poles: {error}")
+            previous = None
+            continue
+        error = max(np.max(np.abs(model / response - 1)) for model, response in zip(models, responses))
+        pair = _least_damped(poles, residues, constants, ceiling, floor)
+        if error > error_limit:
+            notes.append(f"{order} poles: error {100 * error:.1f}%")
+            previous = None
+            continue
+        if pair is None:
+            raise FigureError(f"{order} poles fit within {100 * error:.2f}% with no complex pair "
+                              f"from {unity:g} to {ceiling * unity:g} Hz")
+        if previous is not None and _same(previous, pair):
+            return PolePair(abs(pair) * unity, -pair.real / abs(pair),
+                            error, order, low * unity, high * unity)
+        previous = pair
+    raise FigureError("no settled complex pole pair (" + "; ".join(notes[-3:]) + ")")
+
+
+def _start(order, low, high):
+    heights = np.logspace(np.log10(low), np.log10(high), order // 2)
+    return list(-0.01 * heights + 1j * heights)
+
+
+def _least_damped(poles, residues, constants, ceiling, floor, tie=0.05):
+    candidates = []
+    for number, pole in enumerate(poles):
+        if pole.imag == 0 or not 1 <= abs(pole) <= ceiling:
+            continue
+        at = 1j * abs(pole)
+        weight = 0.0
+        for residue, constant in zip(residues, constants):
+            term = abs(residue[number]) / max(abs(pole.real), 1e-12 * abs(pole))
+            weight = max(weight, term / abs(_evaluate(poles, residue, constant, at)))
+        if weight >= floor:
+            candidates.append(pole)
+    if not candidates:
+        return None
+    least = min(-pole.real / abs(pole) for pole in candidates)
+    return min((pole for pole in candidates if -pole.real / abs(pole) <= least + tie), key=abs)
+
+
+def _evaluate(poles, residues, constant, s):
+    value = constant
+    for pole, residue in zip(poles, residues):
+        if pole.imag == 0:
+            value += residue.real / (s - pole.real)
+        else:
+            value += residue / (s - pole) + np.conj(residue) / (s - np.conj(pole))
+    return value
+
+
+def _same(first, second, frequency_tolerance=0.02, damping_tolerance=0.02):
+    return (abs(abs(second) / abs(first) - 1) <= frequency_tolerance
+            and abs(second.real / abs(second) - first.real / abs(first)) <= damping_tolerance)
 
 
 # ==============================================================================

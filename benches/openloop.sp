@@ -47,9 +47,12 @@ while k le count
   let out_im = imag(v(out))
   let inn_re = real(v(inn))
   let inn_im = imag(v(inn))
+  * output gate, for the pole-pair fit
+  let gp_re = real(v(xdut.gp))
+  let gp_im = imag(v(xdut.gp))
   let cm = real(frequency)*0 + {$home}.cm
   let vsup = real(frequency)*0 + {$home}.vsup
-  wrdata openloop.dat out_re out_im inn_re inn_im cm vsup
+  wrdata openloop.dat out_re out_im inn_re inn_im gp_re gp_im cm vsup
   setplot $home
   let k = k + 1
   let cm = cms[k]
