@@ -6,9 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FOLLOW  := build/signoff/alpbuf.sim.follow/spec/follow/tt
+MAGIC   ?= magic
+RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/alpbuf_input.gds
 CROSSINGS := ss_cold ss_cold_vdd_high ff_hot_vdd_low ss_cold_rc_low ff_hot_rc_high
 
-.PHONY: setup sim test check wellbias crossings clean
+.PHONY: setup sim test check wellbias crossings layout layout-png clean
 
 # tools and packages
 setup: build/setup.stamp
@@ -27,7 +30,7 @@ sim: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -53,6 +56,17 @@ crossings: setup
 	done
 	$(PYTHON) -m alpbuf_meas.crossings crossings/alpbuf_crossings.toml build/crossings \
 	  doc/crossings.rst $(CROSSINGS)
+
+# input stage layout from the kit's device generators
+# Magic can stop on a script error and still exit 0, so the GDS is removed
+# first and its absence fails the target.
+layout:
+	rm -f $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(RCFILE) layout/alpbuf_input.tcl </dev/null
+	@test -s $(LAYOUT) || { echo "error: $(LAYOUT) was not written"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/alpbuf_input_layout.png
 
 clean:
 	rm -rf build

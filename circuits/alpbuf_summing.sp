@@ -5,27 +5,40 @@
 .subckt alpbuf_summing dn1 dn2 dp1 dp2 gp gn vabp vabn vdd vss pbias nbias pcas ncas
 
 * top mirror, low-voltage cascode
-XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ lvt leaves room under gmir for three devices at 1.62 V
-XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6   $ matches XM5; saturated at 0.14 V and 55 uA
+XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ lvt leaves room under gmir for three devices at 1.62 V; 640 um2 for offset
+XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ matches XM5
 XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ weak inversion for headroom under gp at ff_hot and for gm
 XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ matches XM7; its gm sets the compensation loop's inner pole
 
 * floating current source, copy of the class-AB control
-XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=67 l=0.5 ad=19.43 as=19.43 pd=134.6 ps=134.6   $ same size as the control's PMOS
-XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ same size as the control's NMOS
+XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=268 l=0.5 ad=77.72 as=77.72 pd=536.58 ps=536.58 $ same size as the control's PMOS
+XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=53.4 l=0.5 ad=15.486 as=15.486 pd=107.38 ps=107.38 $ same size as the control's NMOS
 
 * bottom sources, degenerated and cascoded
-XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ 0.6 uA/um, lifts the folding node above the degeneration
-XM12 gn   ncas dp2  vss  sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6         $ matches XM11
-XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.6 ps=256.6       $ 40 uA, above the PMOS pair's 26 uA a side; L = 4 for flicker noise
-XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=128 l=4 ad=37.12 as=37.12 pd=256.6 ps=256.6       $ matches XM9
-XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1                 $ about 3.5 kOhm, gm R near 2; wide for matching
-XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1                 $ matches XRS9
+XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.6 uA/um, lifts the folding node above the degeneration
+XM12 gn   ncas dp2  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matches XM11; short for the damping of the bottom compensation loop
+XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=154 l=4 ad=44.66 as=44.66 pd=308.58 ps=308.58 $ 48 uA, above the PMOS pair's 26 uA a side; L = 4 for flicker noise
+XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=154 l=4 ad=44.66 as=44.66 pd=308.58 ps=308.58 $ matches XM9
+XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=1.41 l=10.9 $ about 2.9 kOhm, gm R near 2; wide for matching
+XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.9 $ matches XRS9
 
-* sink reference, one eighth of a sink fed by one pbias unit
+* sink reference fed by one pbias unit, each sink 9.6 times its size
 XMRP nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pbias unit, 5 uA
-XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ one eighth of XM9
-XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ eight times XRS9
+XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ reference unit of the sinks
+XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ 9.6 times XRS9, as XM9 is 9.6 times XMRN
+
+* power-up hold of gp
+* XMH keeps the output PMOS off until nsink is up. Without it the input pair
+* pulls gp down through XM8 while the top sources still carry nothing, and out
+* rises toward vdd during the supply ramp. Once nsink is up, hold sits at vdd
+* and idle near vss, so XMH and the second inverter pass only leakage. The lvt
+* pull-up and inverter NMOS bring hold low from VDD of about 0.6 V at ff_hot.
+XMH  gp   hold  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ gp clamp, on while hold is low
+XMHP hold idle  vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ second inverter
+XMHN hold idle  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ second inverter
+XMWQ wq   nsink vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, two in series
+XMWP idle nsink wq   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+XMWN idle nsink vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58   as=0.58   pd=4.58 ps=4.58 $ sink sense
 
 * wire loads
 cwire_gmir  gmir  vss 15f

@@ -109,11 +109,5 @@ L.append(mos("MWS", "wellp", "wbias", "vss", "vss", "nfet_01v8", 2, 4, "0.25 uA 
 L.append(mos("MWR", "wellr", "wbias", "vss", "vss", "nfet_01v8", 0.42, 16, "about 18 nA, scaled to the replica junctions"))
 L.append("")
 
-L.append("* Wire loads")
-L.append("cwire_tail   tail   vss 30f")
-L.append("cwire_ntail  ntail  vss 20f")
-L.append("cwire_vref   vref   vss 10f")
-L.append("cwire_wellp  wellp  vss 20f")
-L.append("")
 L.append(".ends alpbuf_input")
 open(out, "w").write("\n".join(L) + "\n")
