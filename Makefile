@@ -23,7 +23,7 @@ build/setup.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # main job: setpoint steps at the typical corner
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/alpbuf.toml follow --corner tt
 	@echo "waveform: $(FOLLOW)/follow.dat (columns time, src, inp, out)"
 
@@ -41,13 +41,13 @@ check: test layout
 	exit $$status
 
 # PMOS-pair well forward bias at every corner, recorded and not judged
-wellbias: setup
+wellbias: setup layout
 	$(SIGNOFF) sim signoff/alpbuf.toml wellbias
 
 # shortest benches at the crossing corners, one run each, into doc/crossings.rst
 # signoff sim exits 1 on a missed row, so its status is not used. The generator
 # fails on any figure that was not measured.
-crossings: setup
+crossings: setup layout
 	rm -rf build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \

@@ -22,18 +22,19 @@ class CrossingError(Exception):
 # Configuration
 # ==============================================================================
 
-def load_config(root, path):
+def load_config(root, path, drawn=None):
     """Corners and rows of a configuration and every file it includes.
 
     Returns (corners, rows). Each corner carries the key "own", true when the
     corner is declared in the named file itself rather than in an include.
+    Cells given a layout are added to drawn, where a set is passed.
     """
     corners, rows = [], []
-    _load(root, path, corners, rows, own=True, seen=set())
+    _load(root, path, corners, rows, own=True, seen=set(), drawn=drawn)
     return corners, rows
 
 
-def _load(root, path, corners, rows, own, seen):
+def _load(root, path, corners, rows, own, seen, drawn=None):
     if path in seen:
         raise CrossingError(f"{path}: included twice")
     seen.add(path)
@@ -47,11 +48,13 @@ def _load(root, path, corners, rows, own, seen):
 
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        _load(root, include, corners, rows, own=False, seen=seen)
+        _load(root, include, corners, rows, own=False, seen=seen, drawn=drawn)
 
     for corner in config.get("corner", []):
         corners.append(dict(corner, own=own))
     rows.extend(config.get("spec", []))
+    if drawn is not None:
+        drawn.update(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
 
 
 # ==============================================================================
@@ -195,7 +198,8 @@ def cell_text(row, corner):
 
 def collect(root, config, runs, names):
     """Everything the document needs from the configuration and the runs."""
-    corners, rows = load_config(root, config)
+    drawn = set()
+    corners, rows = load_config(root, config, drawn)
     by_name = {corner["name"]: corner for corner in corners}
     for name in names:
         if name not in by_name:
@@ -232,7 +236,8 @@ def collect(root, config, runs, names):
 
     return {"corners": [by_name[name] for name in names], "tables": tables,
             "recorded": recorded, "benches": sorted(benches), "netlists": sorted(netlists),
-            "times": times, "problems": problems, "config": config}
+            "times": times, "problems": problems, "config": config,
+            "drawn": sorted(drawn)}
 
 
 def render(data, command):
@@ -248,11 +253,16 @@ def render(data, command):
         stamp = datetime.datetime.fromtimestamp(min(data["times"]), datetime.timezone.utc)
         when = f"on {stamp:%Y-%m-%d} at {stamp:%H:%M} UTC"
     netlist = " and ".join(data["netlists"]) or "an unknown netlist"
+    if data.get("drawn"):
+        blocks = (f"{_series(data['drawn'])} extracted from its layout and every other "
+                  f"block simulated from its {netlist}")
+    else:
+        blocks = f"every block simulated from its {netlist}"
     benches = _series(data["benches"]) or "no"
     lines += _section("1 Runs")
     lines += _wrap(
         f"The {benches} benches ran once on the whole buffer at each corner below, "
-        f"{when}, with every block simulated from its {netlist}. Each corner is a "
+        f"{when}, with {blocks}. Each corner is a "
         f"separate ``signoff sim`` run of {data['config']}, which takes the blocks, "
         "benches and rows of the buffer's sign-off configuration and adds the "
         "crossing corners. These runs are made by ``make crossings``, outside CI, "

@@ -9,8 +9,9 @@ The plan was reviewed against the specification before design work, by
 reading and hand calculation, and a second set of cases was raised later on
 the plan and the specification. Each finding below keeps its failing case,
 its severity, the fix or the reason for none, and the bench, row or fault
-that covers it. Figures quoted here come from the schematic, from the runs
-named in the table of the README.
+that covers it. Figures quoted here come from the runs named in the table of
+the README, with the input stage extracted from its layout and the other
+blocks as schematics, unless an entry says otherwise.
 
 2 Findings
 ==========
@@ -33,7 +34,7 @@ The table lists every finding with its present state.
      - NMOS pair carries mid-range and the upper end. Input devices in deep
        weak inversion, PMOS pair's well forward biased by a fixed current
        sink, clamp reference taken from PMOS and NMOS replicas. The window
-       where both pairs carry 20 % of the tail is 130 mV wide at ss_cold,
+       where both pairs carry 20 % of the tail is 131 mV wide at ss_cold,
        below mid-supply. Both pairs conducting at mid-range at 1.62 V,
        -40 C cannot hold and is listed as pending.
      - gm bench window_mv and pmos_share_mid_pct at every corner; follow
@@ -42,7 +43,7 @@ The table lists every finding with its present state.
      - A 20 uA tail cannot give 0.4 mS of input Gm.
      - Serious
      - PMOS tail 52 uA, NMOS share set by the clamp mirror; Gm measured at
-       0.46 mS at tt mid-supply (0.34 mS at ss_cold), short of the 0.5 mS
+       0.45 mS at tt mid-supply (0.34 mS at ss_cold), short of the 0.5 mS
        budget; compensation sized from the measured Gm.
      - gm bench gm_mid_ms; openloop ugb at tt and ss_hot.
    * - R3
@@ -58,19 +59,15 @@ The table lists every finding with its present state.
      - The 1.71 mV random-offset budget fails a 30-sample 3-sigma estimate
        about one run in three.
      - Serious
-     - Budget tightened to 1.24 mV in the plan. Sink degeneration resistors
-       widened after they proved the largest source. The present sigma is
-       about 1.9 mV at tt and 2.4 mV at ss_cold in the NMOS range (3 sigma
-       5.6 mV at tt, 7.2 mV at ss_cold), so the offset row is open.
-     - offset row (pending); the 300-sample record is not built yet.
+     - Budget tightened to 1.24 mV in the plan. Top mirror enlarged to
+       320/2 um (see R12). Sigma is 1.24 mV or less at the nine points and
+       the row reads -4.10 mV at 3 sigma, worst at ff_hot, VDD - 0.1 V.
+     - offset row; the 300-sample record is not built yet (pending).
    * - R5
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
      - Serious
      - pfet_01v8_lvt output PMOS, control device and stack; nfet_01v8_lvt in
-       the NMOS loop. At ss_cold and mid-supply the vabp stack takes 1.51 V
-       of the 1.62 V supply, leaving 0.11 V across its nbias sink, and the
-       vabn stack 1.28 V (operating point of the openloop deck at ss_cold
-       from the CI run of 2026-12-24, schematic).
+       the NMOS loop. See R14 for the stack headroom at ss_cold.
      - follow and step at ss_cold; startup at ramp_us = 1 at ss_cold.
    * - R6
      - The UGB budget left out the resistor's temperature coefficient.
@@ -84,30 +81,29 @@ The table lists every finding with its present state.
      - First stage raised by wide top cascodes and long sinks: 83 to 87 dB
        at tt, ss_hot and the cold corners. At ff_hot the top cascode keeps
        only 0.09 V under gp (63.2 dB), so the gain row is open there after
-       three recorded attempts.
+       three recorded attempts; 72.9 dB there now, 84.4 dB or more at the
+       other corners.
      - gain row at ss_hot and ff_hot (pending).
    * - R8
      - The summing mirror pole lands near the UGB.
      - Serious
-     - Mirror in pfet_01v8_lvt, 160/1 um, in weak inversion; sinks long and
-       degenerated so their gm stays under the input Gm. Margin 58.3 degrees
+     - Mirror in pfet_01v8_lvt, 320/2 um since R12; sinks long and
+       degenerated so their gm stays under the input Gm. Margin 58.2 degrees
        or more at every corner and common mode.
      - phase_margin row over common mode.
    * - R9
      - A swap of the halves of a split device would pass LVS.
      - Serious
      - The planted layout fault straps one split node to its drain.
-     - Fault of the analog configuration, not built yet (pending).
+     - Fault of the analog configuration, caught by LVS.
    * - S1
      - The PMOS well's forward bias had no generator or hot limit, and its
        substrate current is not simulated.
      - Serious
      - Well pulled down by a 0.25 uA sink, so the DC junction current is
-       bounded and the forward bias falls with temperature (0.50 V at
-       ss_cold, 0.05 to 0.07 V at 125 C). Over setpoint steps and a 1 us
-       supply ramp the source-to-well peak still reaches 0.65 V at -40 C and
-       0.34 V at 125 C; no generator bounds the peaks yet; open.
-     - wellbias bench at every corner; listed as pending.
+       bounded and the forward bias falls with temperature. The kit's
+       vertical PNP is now in the wellbias bench; see R16.
+     - wellbias bench at every corner.
    * - S2
      - A model fitted to the buffer's own response matches its UGB by
        construction, and one pole misses the UGB spread over common mode.
@@ -117,3 +113,86 @@ The table lists every finding with its present state.
        is compared at every openloop common mode with the worst error
        reported. Not built yet.
      - model_ugb row (pending).
+   * - R10
+     - The split nodes carry almost none of the compensation; the split-node
+       fault fails nothing.
+     - Serious
+     - 3.9 pF on sn2, about a quarter of the effective compensation in the
+       NMOS range (UGB at tt 7.05 to 10.3 MHz with it, 9.03 to 14.3 MHz
+       without). The fault that moves it to the inn-side device takes the
+       phase margin to 32 degrees.
+     - share bench; openloop with and without XCsn at tt and ss_cold (note on
+       the split-node share); split-node fault on phase_margin.
+   * - R11
+     - UGB 5.34 MHz at ss_cold; the first-order knobs do not close it with the
+       phase margin.
+     - Serious
+     - Not closed. Four recorded attempts reached 7.8 to 8.8 MHz at ss_cold
+       with 25 to 41 degrees at ff_hot. The kept compensation gives 4.89 MHz
+       at ss_cold and 58.2 degrees or more.
+     - ugb row (pending), phase_margin row; note on the corner spread of the
+       unity-gain bandwidth.
+   * - R12
+     - Offset 7.2 mV at 3 sigma, led by the top mirror.
+     - Serious
+     - Top mirror 320/2 um; sinks held at 48 uA. Sigma 1.24 mV or less, row
+       -4.10 mV.
+     - offset row at three corners and common modes.
+   * - R13
+     - Gain 63 dB at ff_hot.
+     - Serious
+     - No further attempt in this round; the changes for offset and headroom
+       raised it to 72.9 dB. Gain before and after at every corner is in the
+       note on the top headroom.
+     - gain row (pending).
+   * - R14
+     - The vabp stack leaves 0.11 V across its current source at ss_cold.
+     - Moderate
+     - XMA, XMA1 and XP2 four times wider; 160 mV at ss_cold.
+     - power bench stack_p_mv and stack_n_mv (ss_cold run recorded in the note
+       on the stack headroom).
+   * - R15
+     - A fast supply ramp drives the setpoint line to the rail.
+     - Moderate
+     - gp held at vdd by XMH until the sinks' gate line is up. Peak on a 1 us
+       ramp 156 to 317 mV, from 402 to 871 mV; 2.0 mV or less on a 100 us
+       ramp.
+     - startup.peak_mv at both ramps and five corners, recorded in the README.
+   * - R16
+     - The forward-biased well's substrate current is not simulated.
+     - Serious
+     - The kit's vertical PNP at the p+ area of tail, sp1, sp2 and sc in the
+       wellbias bench: 0.045 uA or less steady and 2.7 uA or less at the peak.
+     - wellbias bench substrate_ua and substrate_peak_ua at every corner.
+   * - R17
+     - The split-node share was given as (k - 1)/(k + 1).
+     - Serious
+     - k/(k + 1) used; measured 0.56 at tt and 0.60 at ss_cold for the NMOS
+       pair, 0.995 or more for the PMOS pair.
+     - share bench.
+   * - R18
+     - A capacitor on sp2 drives the parasitic PNP.
+     - Serious
+     - 0.5 pF on sp2; the substrate current stays inside the budget of R16.
+     - wellbias bench with the final capacitors.
+   * - R19
+     - The top mirror cannot meet 0.55 mV inside 0.42 V at ff_hot.
+     - Serious
+     - Mirror at the same density in four times the area; offset met, top
+       headroom at ff_hot unchanged.
+     - offset row; openloop phase margin and pole pair.
+   * - R20
+     - The supply budget left no room for more output current.
+     - Serious
+     - Sinks 48 uA rather than I_T/2 + 30 uA, because more sink current raised
+       the offset (note on the top mirror). Power 0.81 mW at tt, worst at 0.1
+       V.
+     - power row at three setpoints.
+   * - R21
+     - The pole-pair budget bounded the frequency and not the damping.
+     - Serious
+     - The openloop bench fits the pair to the loop gain and the transfer to
+       gp at every common mode. It sits at 34 to 57 MHz with damping 0.11 to
+       0.81, under the 0.5 target at most corners; not closed.
+     - openloop pair_mhz and pair_damping, recorded; phase_margin and
+       stability rows.

@@ -135,3 +135,13 @@ def test_command_fails_on_an_incomplete_run(tmp_path, monkeypatch):
     assert "slow_vdd_high" in output.read_text()
     assert crossings.main(["crossings", "crossings.toml", "runs_unmeasured", str(output), "slow"]) == 1
     assert crossings.main(["crossings", "crossings.toml", "absent", str(output), "slow"]) == 1
+
+
+def test_drawn_cell_is_named_in_the_runs_sentence():
+    names = ["slow_vdd_high", "fast_hot_vdd_low"]
+    plain = crossings.collect(CASES, "crossings.toml", os.path.join(CASES, "runs"), names)
+    drawn = crossings.collect(CASES, "crossings_drawn.toml", os.path.join(CASES, "runs"), names)
+    assert plain["drawn"] == [] and drawn["drawn"] == ["input_stage"]
+    text = " ".join(crossings.render(drawn, "test").split())
+    assert "input_stage extracted from its layout" in text
+    assert "extracted from its layout" not in " ".join(crossings.render(plain, "test").split())

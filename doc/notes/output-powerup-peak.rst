@@ -43,43 +43,26 @@ Results
 -------
 
 The startup bench gave the following peaks of out above the setpoint and
-settling times, before and after the hold.
+settling times on the present circuit (`signoff sim signoff/alpbuf.toml
+startup`, extracted input stage, 84b65cd). The figures without the hold come
+from the same bench on the committed summing stage before it (33e22d8,
+schematic).
 
-======== ======= ============= ============= ============ ============
-Corner   Ramp    Peak before   Peak after    Settle       Settle
-                                             before       after
-======== ======= ============= ============= ============ ============
-tt       1 us    786.8 mV      103.7 mV      0.66 us      1.17 us
-ss_cold  1 us    799.0 mV      94.2 mV       0.99 us      1.09 us
-ss_hot   1 us    642.3 mV      59.7 mV       0.86 us      1.18 us
-ff_cold  1 us    871.3 mV      125.5 mV      0.67 us      0.91 us
-ff_hot   1 us    402.3 mV      103.1 mV      0.51 us      0.85 us
-tt       100 us  15.4 mV       2.2 mV        0            0
-ss_cold  100 us  2.2 mV        2.2 mV        0            0
-ss_hot   100 us  1.2 mV        1.1 mV        0            0
-ff_cold  100 us  1.3 mV        1.5 mV        0            0
-ff_hot   100 us  0.1 mV        0.1 mV        0            0
-======== ======= ============= ============= ============ ============
+======== ====================== =============== ===============
+Corner   Peak, 1 us ramp,       Peak, 1 us      Settle, 1 us
+         without the hold       ramp            ramp
+======== ====================== =============== ===============
+tt       786.8 mV               189.5 mV        1.43 us
+ss_cold  799.0 mV               317.4 mV        2.10 us
+ss_hot   642.3 mV               155.9 mV        1.77 us
+ff_cold  871.3 mV               285.1 mV        1.11 us
+ff_hot   402.3 mV               166.4 mV        0.99 us
+======== ====================== =============== ===============
 
-With the setpoint at 0.1 V the peak fell from 0.30 to 1.59 V to 36 to 115
-mV, and with it at VDD - 0.1 V from up to 80 mV to under 6 mV. Out settled
-within 1.94 us of the ramp's end in both cases.
-
-In the wellbias bench, whose supply ramps with the input at 0.1 V, the peak
-substrate current at ff_hot rose from 1.6 to 3.9 uA, under the 10 uA budget,
-and the highest forward bias of the well fell from 0.721 to 0.664 V.
-
-The remaining peak on the 1 us ramp is an overshoot of about 0.3 us after
-the release. Out is held near 0 V and then rises to the setpoint while the
-input stage's clamp reference (vref) and NMOS tail mirror are still settling.
-A step of the same size in normal operation overshoots by 5 to 17 mV. A
-release nearer the started nsink (trip up to 0.74 V, in an earlier sizing) cut
-the ff_hot peak to 64 mV, but left the other corners within 5 mV and cost up
-to 1.3 uA at ff_hot, so it was not kept.
-
-Figures come from `signoff sim signoff/alpbuf.toml` with the startup,
-follow, step, openloop, noise, gm, offset, power and wellbias benches on the
-schematic at the five corners. The device currents, trip points, the 0.1 V
-and VDD - 0.1 V setpoints and the normal-operation step come from
-transients and operating-point runs of the same schematic in scratch benches
-made while designing.
+With a 100 us ramp the peak is 2.0 mV or less and out settles before the
+ramp ends at every corner. The remaining peak on the 1 us ramp is an
+overshoot after the release: out is held near 0 V and then rises to the
+setpoint while the input stage's clamp reference (vref) and NMOS tail mirror
+are still settling. The hold's leakage, its effect on the other benches and
+the trip points were read on the committed summing stage before the retune,
+from transients and operating points of scratch benches.

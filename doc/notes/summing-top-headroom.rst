@@ -33,3 +33,19 @@ Figures come from `signoff sim signoff/alpbuf.toml openloop gm` on the
 schematic at the five corners, and from whole-buffer operating points at
 ff_hot, made while designing; the kept state was then confirmed by a full
 `signoff run` on the schematic.
+
+No further attempt was made at the gain row while the corners and offset
+were closed. The changes made for offset, stack headroom and compensation
+(top mirror 320/2 um, 48 uA sinks, 6 uA class-AB stacks with a wider XMA, a
+wider output NMOS) moved the mid-supply gain as follows.
+
+========== ================================ ==================================
+Corner     Before (CI run of 562c5ca,       After (`signoff sim ... openloop`,
+           schematic)                       84b65cd, extracted input stage)
+========== ================================ ==================================
+tt         86.6 dB                          88.6 dB
+ss_cold    83.1 dB                          84.4 dB
+ss_hot     83.5 dB                          86.3 dB
+ff_cold    86.3 dB                          87.5 dB
+ff_hot     63.2 dB                          72.9 dB
+========== ================================ ==================================

@@ -1,0 +1,6 @@
+include = "crossings.toml"
+
+[[cell]]
+name       = "input_stage"
+layout     = "build/layout/{cell}.gds"
+parasitics = "c"
