@@ -4,7 +4,7 @@
 .subckt alpbuf_output gp gn out vabp vabn vdd vss pbias nbias
 
 * output pair
-XMP out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96   l=0.5  ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 150 uA at gm/Id near 10; L = 0.5 keeps VSG and ro up at ff_hot
+XMP out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96   l=0.5  ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 260 uA at mid-supply, gm/Id near 8; L = 0.5 keeps VSG and ro up at ff_hot
 XMN out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=85   l=0.5  ad=24.65  as=24.65  pd=170.58 ps=170.58 $ lvt to match XMB and the stack; wide for sinking at 0.1 V
 
 * floating class-AB control
@@ -12,7 +12,7 @@ XMA gn vabp gp  vdd sky130_fd_pr__pfet_01v8_lvt w=268   l=0.5  ad=77.72 as=77.72
 XMB gp vabn gn  vss sky130_fd_pr__nfet_01v8_lvt w=53.4   l=0.5  ad=15.486  as=15.486  pd=107.38 ps=107.38 $ same L as XMN and stack
 
 * vabp reference stack
-XP1 p1   p1   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7  l=0.5  ad=1.653 as=1.653 pd=11.98 ps=11.98 $ loop L; narrow enough to balance XMA and XMB at mid-supply
+XP1 p1   p1   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7  l=0.5  ad=1.653 as=1.653 pd=11.98 ps=11.98 $ replica of XMP at the stack current, loop L
 XP2 vabp vabp p1  vdd sky130_fd_pr__pfet_01v8_lvt w=22.8  l=0.5  ad=6.612 as=6.612 pd=46.18 ps=46.18 $ replica of XMA at the stack current, body at vdd like XMA
 XNS vabp nbias vss vss sky130_fd_pr__nfet_01v8   w=4.8    l=1    ad=1.392  as=1.392  pd=10.18  ps=10.18 $ 1.2 nbias units, 6 uA
 
