@@ -35,7 +35,7 @@ The input stage is drawn in Magic with the kit's device generators: both pairs i
 
 ## 2 Results
 
-The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the run `signoff run signoff/alpbuf.toml` made by `bash .ci/run` in a fresh clone of commit 5941f1f on 2026-12-25 (the table is copied from that run's spec/table.md). In that run alpbuf_input is simulated from its extracted layout (capacitance only) and the other three blocks from their schematics with junction areas and estimated wire loads, so every figure below is from the extracted input stage. signoff's status column says "schematic" because the other blocks are not drawn. The Verilog-A model is not built.
+The table gives the worst figure of each row over the five corners of the specification (tt; ss at 1.62 V, -40 C and 125 C; ff at 1.98 V, -40 C and 125 C; res and cap at their matching corners). Every figure comes from the run `signoff run signoff/alpbuf.toml` made by `bash .ci/run` in a fresh clone of commit 3b8ee16 on 2026-12-25 (the table is copied from that run's spec/table.md). In that run alpbuf_input is simulated from its extracted layout (capacitance only) and the other three blocks from their schematics with junction areas and estimated wire loads, so every figure below is from the extracted input stage. signoff's status column says "schematic" because the other blocks are not drawn. The Verilog-A model is not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ On a fresh machine of the project's kind, two commands do all set-up and work:
 | `make sim` | Installs the Python packages and draws the input stage, then runs the main job: the follow bench at the typical corner. It prints the settled error and where the waveform lies (build/signoff/alpbuf.sim.follow/spec/follow/tt/follow.dat, columns time, src, inp, out) |
 | `make check` | Installs the Python packages, runs the measurement tests (pytest), draws the input stage (`make layout`), then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 833 s on 8 cores (`bash .ci/run` in a fresh clone of 5941f1f with an empty HOME, 2026-12-25).
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 760 s on 8 cores (`bash .ci/run` in a fresh clone of 3b8ee16 with an empty HOME, 2026-12-25).
 
 Other targets: `make layout` and `make layout-png` draw the input stage and its picture, `make crossings` runs the shortest benches at the crossings of the ranges and writes doc/crossings.rst, and `make wellbias` records the well's forward bias and substrate current.
 
