@@ -74,7 +74,7 @@ def startup(folder):
     data = wrdata.read(os.path.join(folder, "startup.dat"), ["time", "vsup", "inp", "out"])
     settle = figures.settle_time(data["time"], data["vsup"], data["inp"], data["out"])
     if settle is None:
-        window = data["time"][-1] - data["time"][np.argmax(data["vsup"] >= 0.999 * data["vsup"][-1])]
+        window = data["time"][-1] - data["time"][figures.ramp_end_index(data["vsup"])]
         print(f"# output still outside 10 mV at the end of the record; figure is the whole window")
         settle = window
     print(f"settle_us = {settle * 1e6:.4f}")

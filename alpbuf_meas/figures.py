@@ -305,6 +305,12 @@ def overshoot(time, source, signal_out, largest=30e-3, guard=50e-9):
     return worst
 
 
+def ramp_end_index(supply):
+    """Index of the first sample where the supply reaches its final value."""
+    supply = np.asarray(supply, dtype=float)
+    return int(np.argmax(supply >= 0.999 * supply[-1]))
+
+
 def settle_time(time, supply, signal_in, signal_out, tolerance=10e-3):
     """Time from the end of the supply ramp until |out - in| stays within tolerance.
 
@@ -313,7 +319,7 @@ def settle_time(time, supply, signal_in, signal_out, tolerance=10e-3):
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
     error = np.abs(np.asarray(signal_out, dtype=float) - np.asarray(signal_in, dtype=float))
-    ramp_end = time[np.argmax(supply >= 0.999 * supply[-1])]
+    ramp_end = time[ramp_end_index(supply)]
     if error[-1] >= tolerance:
         return None
     outside = np.nonzero(error >= tolerance)[0]
@@ -338,7 +344,7 @@ def ramp_peak(time, supply, signal_in, signal_out, hold=1e-6):
         raise FigureError("time points must rise")
     if supply[-1] - supply[0] < 0.5:
         raise FigureError(f"supply moves only from {supply[0]:.3f} to {supply[-1]:.3f} V, no ramp")
-    ramp_end = np.argmax(supply >= 0.999 * supply[-1])
+    ramp_end = ramp_end_index(supply)
     if time[-1] - time[ramp_end] < hold:
         raise FigureError("record ends before the supply ramp does")
     return np.max(excess)

@@ -100,24 +100,14 @@ meas tran terminal_peak max terminal
 * Steady value: the worst of the last microsecond of every hold, because the
 * well recharges slowly through its sink after a step.
 let steady = 0
-meas tran hold_avg avg substrate from=9u to=10u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=14u to=15u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=19u to=20u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=24u to=25u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=29u to=30u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=34u to=35u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=39u to=40u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=44u to=45u
-let steady = max(steady, hold_avg)
-meas tran hold_avg avg substrate from=49u to=50u
-let steady = max(steady, hold_avg)
+let hold = 0
+while hold le 8
+  let hold_end = 10u + hold*5u
+  let hold_start = hold_end - 1u
+  meas tran hold_avg avg substrate from=$&hold_start to=$&hold_end
+  let steady = max(steady, hold_avg)
+  let hold = hold + 1
+end
 let substrate_ua = steady*1e6
 let substrate_peak_ua = sub_peak*1e6
 let terminal_peak_ua = terminal_peak*1e6
