@@ -10,8 +10,12 @@ MAGIC   ?= magic
 RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/alpbuf_input.gds
 CROSSINGS := ss_cold ss_cold_vdd_high ff_hot_vdd_low ss_cold_rc_low ff_hot_rc_high
+OFFSET_CORNERS   := tt,ss_cold,ff_hot
+OFFSET_FRACTIONS := 0,0.5,1
+OFFSET_SAMPLES   := 300
+OFFSET_JOBS      ?= $(shell nproc)
 
-.PHONY: setup sim test check wellbias crossings layout layout-png clean
+.PHONY: setup sim test check wellbias crossings datasheet offset-record layout layout-png clean
 
 # tools and packages
 setup: build/setup.stamp
@@ -56,6 +60,20 @@ crossings: setup layout
 	done
 	$(PYTHON) -m alpbuf_meas.crossings crossings/alpbuf_crossings.toml build/crossings \
 	  doc/crossings.rst $(CROSSINGS)
+
+# doc/datasheet.md and its curves from the last signoff run, no simulation
+datasheet: setup
+	$(PYTHON) -m alpbuf_meas.datasheet
+
+# offset of every mismatch sample, into doc/records/offset_samples.csv
+# signoff sim exits 1 when the offset row is missed, and the record is wanted
+# then too, so its status is not used. The generator fails on any missing run.
+offset-record: setup layout
+	rm -rf build/offset
+	$(SIGNOFF) sim signoff/alpbuf.toml offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) \
+	  --at cm_fraction=$(OFFSET_FRACTIONS) -j $(OFFSET_JOBS) --out build/offset || true
+	$(PYTHON) -m alpbuf_meas.offset_record build/offset doc/records/offset_samples.csv \
+	  --corners $(OFFSET_CORNERS) --cm-fractions $(OFFSET_FRACTIONS) --samples $(OFFSET_SAMPLES)
 
 # input stage layout from the kit's device generators
 # Magic can stop on a script error and still exit 0, so the GDS is removed

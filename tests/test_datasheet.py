@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py : datasheet figures and inputs, good and bad
+# ------------------------------------------------------------------------------
+
+import hashlib
+import os
+import subprocess
+
+import pytest
+
+from alpbuf_meas import datasheet
+
+CASES   = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+GAIN   = {"name": "gain", "min": 80}
+NOISE  = {"name": "noise", "max": 80}
+OFFSET = {"name": "offset", "min": -6, "max": 6}
+
+
+def _config():
+    return datasheet.load_config(CASES, "limits.toml")
+
+
+def _values(name):
+    corners, rows, _ = _config()
+    return datasheet.read_values(os.path.join(CASES, name), rows, corners)
+
+
+# ==============================================================================
+# Least, typical and greatest
+# ==============================================================================
+
+@pytest.mark.parametrize("entries", [
+    [("tt", "tt", 88.5), ("ss_cold", "ss_cold", 84.25), ("ff_hot", "ff_hot", 72.75)],
+    [("ff_hot", "ff_hot", 72.75), ("ss_cold", "ss_cold", 84.25), ("tt", "tt", 88.5)],
+])
+def test_lower_limit_row_either_order(entries):
+    stats = datasheet.characteristics(GAIN, entries)
+    assert stats == {"min": 72.75, "typical": 88.5, "max": 88.5, "worst": 72.75}
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", "tt", 9.5), ("tt", "tt", 7.0), ("ss_cold", "ss_cold", 12.0)],
+    [("ss_cold", "ss_cold", 12.0), ("tt", "tt", 7.0), ("tt", "tt", 9.5)],
+])
+def test_typical_is_worst_at_tt_either_order(entries):
+    stats = datasheet.characteristics(NOISE, entries)
+    assert stats == {"min": 7.0, "typical": 9.5, "max": 12.0, "worst": 12.0}
+
+
+@pytest.mark.parametrize("values", [[-4.0, 3.5], [3.5, -4.0]])
+def test_two_sided_worst_is_nearest_limit(values):
+    assert datasheet.worst(OFFSET, values) == -4.0
+    assert datasheet.worst(OFFSET, [-value for value in values]) == 4.0
+
+
+def test_row_without_typical_corner_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.characteristics(GAIN, [("ss_cold", "ss_cold", 84.0)])
+
+
+def test_status_agrees_with_table():
+    stats = datasheet.characteristics(GAIN, [("tt", "tt", 72.0)])
+    assert datasheet.status(GAIN, {"Status": "missed on the schematic"}, stats) == "not met"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.status(GAIN, {"Status": "met on the schematic"}, stats)
+
+
+# ==============================================================================
+# Source and limit
+# ==============================================================================
+
+def test_source_label():
+    assert datasheet.source_label("model.ugb_error_pct", {"alpbuf_input"}) == "model"
+    assert datasheet.source_label("openloop.ugb_mhz", {"alpbuf_input"}) == "extracted input stage"
+    assert datasheet.source_label("openloop.ugb_mhz", set()) == "schematic"
+
+
+def test_limit_text():
+    assert datasheet.limit_text(GAIN) == "at least 80"
+    assert datasheet.limit_text(NOISE) == "at most 80"
+    assert datasheet.limit_text(OFFSET) == "-6 to 6"
+
+
+# ==============================================================================
+# Run outputs
+# ==============================================================================
+
+def test_values_are_read_by_row_and_corner():
+    values = _values("values.csv")
+    assert values["gain"] == [("tt", "tt", 88.5), ("ss_cold", "ss_cold", 84.25)]
+    assert [corner for corner, _, _ in values["offset"]] == ["tt", "tt"]
+
+
+@pytest.mark.parametrize("name", ["absent.csv", "values_garbled.csv", "values_missing_corner.csv"])
+def test_bad_values_fail(name):
+    with pytest.raises(datasheet.DatasheetError):
+        _values(name)
+
+
+def test_missing_run_writes_nothing(tmp_path):
+    output = tmp_path / "datasheet.md"
+    code = datasheet.main(["datasheet", "--root", str(tmp_path), "--config", os.path.join(CASES, "limits.toml"),
+                           "--datasheet", str(output)])
+    assert code == 1
+    assert not output.exists()
+
+
+def _repository(folder):
+    (folder / "deck.sp").write_text("* deck\n")
+    git = ["git", "-C", str(folder), "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["add", "deck.sp"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "deck"], check=True)
+    report = folder / "report.json"
+    report.write_text("{}")
+    return str(report)
+
+
+def test_run_matches_commit(tmp_path):
+    report = _repository(tmp_path)
+    digest = hashlib.sha256(b"* deck\n").hexdigest()
+    commit, date = datasheet.run_identity(str(tmp_path), report, {"deck.sp": digest, "build/x.gds": "0"})
+    assert len(commit) >= 7
+    assert date.endswith("UTC")
+
+
+@pytest.mark.parametrize("inputs", [{"deck.sp": "0" * 64}, {"absent.sp": "0" * 64}, {"build/x.gds": "0"}])
+def test_run_from_other_sources_fails(tmp_path, inputs):
+    report = _repository(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_identity(str(tmp_path), report, inputs)
+
+
+def test_pending_item_without_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("alpbuf:spec:ugb   4.89 MHz at ss_cold\ndatasheet\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pending(str(pending))
+
+
+# ==============================================================================
+# Settling record
+# ==============================================================================
+
+def test_settling_record_is_read():
+    records, notes = datasheet.read_settling(os.path.join(CASES, "settling.csv"), CORNERS)
+    assert len(records) == 11
+    assert records[0] == {"corner": "tt", "start_v": 0.1, "end_v": 0.45, "settle_us": 1.2}
+    assert notes[0].startswith("Test case")
+
+
+@pytest.mark.parametrize("name", ["absent.csv", "settling_garbled.csv", "settling_missing_corner.csv"])
+def test_bad_settling_record_fails(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_settling(os.path.join(CASES, name), CORNERS)
