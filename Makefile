@@ -15,7 +15,9 @@ OFFSET_FRACTIONS := 0,0.5,1
 OFFSET_SAMPLES   := 300
 OFFSET_JOBS      ?= $(shell nproc)
 
-.PHONY: setup sim test check wellbias crossings datasheet offset-record layout layout-png clean
+MODEL   := build/model/alpbuf.osdi
+
+.PHONY: model settling setup sim test check wellbias crossings datasheet offset-record layout layout-png clean
 
 # tools and packages
 setup: build/setup.stamp
@@ -23,6 +25,7 @@ setup: build/setup.stamp
 build/setup.stamp: requirements.txt
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
@@ -34,7 +37,7 @@ sim: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -74,6 +77,24 @@ offset-record: setup layout
 	  --at cm_fraction=$(OFFSET_FRACTIONS) -j $(OFFSET_JOBS) --out build/offset || true
 	$(PYTHON) -m alpbuf_meas.offset_record build/offset doc/records/offset_samples.csv \
 	  --corners $(OFFSET_CORNERS) --cm-fractions $(OFFSET_FRACTIONS) --samples $(OFFSET_SAMPLES)
+
+# Verilog-A model, compiled by OpenVAF
+model: $(MODEL)
+
+$(MODEL): model/alpbuf.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# settling record of the model at the five corners, into doc/records
+# The model bench misses its UGB row, so its exit status is not used. The
+# record fails on any corner whose cards were not written.
+SETTLING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+settling: setup layout model
+	rm -rf build/settling build/settling-model
+	$(SIGNOFF) sim signoff/alpbuf.toml model --corner $(SETTLING_CORNERS) -j 5 --out build/settling-model || true
+	$(PYTHON) -m alpbuf_meas.settling build/settling-model/spec/model doc/records/settling.csv \
+	  --corners $(SETTLING_CORNERS)
 
 # input stage layout from the kit's device generators
 # Magic can stop on a script error and still exit 0, so the GDS is removed

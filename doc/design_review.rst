@@ -111,8 +111,10 @@ The table lists every finding with its present state.
      - The model takes gm, capacitances and effective compensation against
        common mode from block simulations, never from the buffer's UGB, and
        is compared at every openloop common mode with the worst error
-       reported. Not built yet.
-     - model_ugb row (pending).
+       reported. Built as the model bench, with the gate pair gp and gn as two
+       coupled nodes; the error is 11 to 29 % at the hand-over and 4 to 17 %
+       elsewhere (note on the model's UGB agreement).
+     - model bench, model_ugb row (pending), model_phase_margin row.
    * - R10
      - The split nodes carry almost none of the compensation; the split-node
        fault fails nothing.

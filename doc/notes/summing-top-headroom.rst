@@ -49,3 +49,38 @@ ss_hot     83.5 dB                          86.3 dB
 ff_cold    86.3 dB                          87.5 dB
 ff_hot     63.2 dB                          72.9 dB
 ========== ================================ ==================================
+
+Three further attempts were made with a pcas generator that tracks the top
+cascodes' own VSG (a replica diode XMG7 at the cascodes' current density and
+source-bulk voltage, over a PTAT drop on XR3), each on a scratch copy with
+`signoff sim signoff/alpbuf.toml` at the five corners and the extracted input
+stage. None was kept, so the circuit is unchanged.
+
+========================= ========== ============= ============= ==================================
+Attempt                   ff_hot     ss_cold UGB   Worst PM      Rows broken
+                          gain (dB)  (MHz)         (deg)
+========================= ========== ============= ============= ==================================
+4. Replica XMG7 9/0.5 um, 76.9       4.87          58.3          gain at ss_cold (79.0 dB), gm
+   XR3 76 um                                                     19.4 % at ff_hot
+5. Replica, XM7/XM8       81.5       4.90          54.3          phase margin (ff_hot, 0.1 V),
+   640/1 um                                                      gm 21.2 % at ff_hot
+6. Replica, XM7/XM8       80.3       4.87          56.0          gm 19.9 % at ff_hot, UGB below
+   480/0.75 um                                                   4.89 MHz, 1 us ramp peak 363 mV
+                                                                 at ss_cold on a 100 us ramp
+========================= ========== ============= ============= ==================================
+
+The gain row is out of reach in this topology at this power. At ff_hot and
+mid-supply the output PMOS carries 397 uA at a VSG of 0.447 V, and that
+0.447 V is the whole budget for VSD of the top mirror XM6 and of the cascode
+XM8. Today XM8 has 0.125 V against a VDSAT of 0.112 V (gm/gds 7.8), and the
+resistance looking up from gp is about 0.32 MOhm where 80 dB needs about
+0.87 MOhm. An ideal pcas source swept in an operating-point deck of the ff_hot
+netlist gives at most 77.1 dB with today's sizes, with both devices at the
+edge of triode, whatever generator sets it. Larger cascodes reach 80 dB only
+by adding gate capacitance at dn2, which costs the phase margin, and every
+pcas that takes XM8 out of triode raises the gm deviation at ff_hot, because
+the gm bench measures current into folding nodes whose swing then changes
+(dn2 moves 9.2 times vd instead of 19.6, dp2 66 times instead of 32). The
+present 10.95 % at ff_hot holds only because XM8 runs at the edge of triode.
+The best figures are 72.9 dB as designed and about 77 dB with any pcas
+generator at today's sizes.

@@ -1,0 +1,397 @@
+# ------------------------------------------------------------------------------
+# model.py : model bench, block parameters and UGB against the transistors
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from alpbuf_meas import figures, wrdata
+
+ROOT = os.getcwd()
+TOP = os.path.join(ROOT, "circuits", "alpbuf.sp")
+OPENLOOP = os.path.join(ROOT, "benches", "openloop.sp")
+BLOCKS = os.path.join(ROOT, "benches", "model_blocks.sp")
+MODEL_LOOP = os.path.join(ROOT, "benches", "model_openloop.sp")
+OSDI = os.path.join(ROOT, "build", "model", "alpbuf.osdi")
+
+NODES = ("sn2", "sp2", "dn2", "dp2")
+SPLIT = {"sn2": "dn2", "sp2": "dp2"}
+
+
+class ModelError(Exception):
+    pass
+
+
+# ==============================================================================
+# Netlists and runs
+# ==============================================================================
+
+def top_capacitors(path=TOP):
+    """Compensation capacitors of the top cell: name, node, instance line."""
+    capacitors = []
+    inside = False
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "alpbuf":
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("XC") and "cap_mim" in words[3]:
+            nodes = words[1:3]
+            if "out" not in nodes:
+                raise ModelError(f"{words[0]} does not reach out")
+            node = nodes[0] if nodes[1] == "out" else nodes[1]
+            if node not in NODES:
+                raise ModelError(f"{words[0]} is on {node}, which the model has no node for")
+            capacitors.append((words[0], node, " ".join(words)))
+    if not capacitors:
+        raise ModelError(f"no compensation capacitors found in {path}")
+    return capacitors
+
+
+def run(deck_text, name, folder):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as deck:
+        deck.write(deck_text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise ModelError(f"ngspice failed in {name}: " + "; ".join(errors[:3]))
+
+
+def body(path, drop=()):
+    """A deck without its title line and without the lines that start with drop."""
+    lines = open(path).read().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not any(line.startswith(prefix) for prefix in drop)) + "\n"
+
+
+# ==============================================================================
+# Data
+# ==============================================================================
+
+def read_blocks(path):
+    """wrdata file of complex vectors, one block a common mode."""
+    blocks = []
+    names = None
+    for number, line in enumerate(open(path), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "frequency":
+            names = words
+            blocks.append([])
+            continue
+        if names is None:
+            raise ModelError(f"{path}:{number}: data before a header")
+        try:
+            blocks[-1].append([float(word) for word in words])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line")
+    if not blocks:
+        raise ModelError(f"{path}: no data")
+    result = []
+    for rows in blocks:
+        table = np.array(rows)
+        if table.ndim != 2 or table.shape[1] != len(names):
+            raise ModelError(f"{path}: ragged block")
+        vectors = {"frequency": table[:, 0]}
+        column = 1
+        while column < len(names):
+            if column + 1 < len(names) and names[column + 1] == names[column]:
+                vectors[names[column]] = table[:, column] + 1j * table[:, column + 1]
+                column += 2
+            else:
+                vectors[names[column]] = table[:, column]
+                column += 1
+        result.append(vectors)
+    return result
+
+
+# ==============================================================================
+# Block parameters
+# ==============================================================================
+
+def fit_folding(frequency, admittance):
+    """go + gc (1 + s tau)/(1 + 2 s tau) + s c, the folding node with two
+    cascodes sharing one gate, fitted over tau on a log grid."""
+    omega = 2 * np.pi * frequency
+    weight = 1 / np.abs(admittance)
+    best = None
+    for tau in np.logspace(-10, -6, 161):
+        basis = np.column_stack([np.ones_like(omega), (1 + 1j * omega * tau) / (1 + 2j * omega * tau),
+                                 1j * omega])
+        matrix = np.vstack([basis.real * weight[:, None], basis.imag * weight[:, None]])
+        target = np.concatenate([admittance.real * weight, admittance.imag * weight])
+        solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        error = np.sum((matrix @ solution - target) ** 2)
+        if best is None or error < best[0]:
+            best = (error, tau, solution)
+    _, tau, (go, gc, capacitance) = best
+    if gc <= 0:
+        raise ModelError("folding-node fit gave no cascode conductance")
+    return max(go, 0.0), gc, tau, capacitance
+
+
+def held_transfer(params, frequency):
+    """The model's first-stage currents into the held gates gp and gn per
+    volt of input, out held too, without the input delays."""
+    result = []
+    for f in frequency:
+        s = 2j * np.pi * f
+        # unknowns: sn sp ft fb ct cb
+        m = np.zeros((6, 6), complex)
+        b = np.zeros(6, complex)
+        for row, p in ((0, "n"), (1, "p")):
+            m[row, row] = params[f"gs{p}"] + s * (params[f"cs{p}"] + params[f"ccs{p}"])
+            b[row] = params[f"gs{p}"] * params[f"bs{p}"]
+        for row, gate, p, split, k in ((2, 4, "t", 0, "n"), (3, 5, "b", 1, "p")):
+            gc = params[f"gc{p}"]
+            m[row, row] = params[f"go{p}"] + s * (params[f"cf{p}"] + params[f"ccf{p}"]) + gc
+            m[row, gate] = -gc
+            m[row, split] = -params[f"ks{k}"] * params[f"gs{k}"]
+            m[gate, gate] = 1 + 2 * s * params[f"tau{p}"]
+            m[gate, row] = -s * params[f"tau{p}"]
+        b[2], b[3] = params["gmt"], params["gmb"]
+        x = np.linalg.solve(m, b)
+        top = params["got"] * x[2] + params["gct"] * (x[2] - x[4])
+        bottom = params["gob"] * x[3] + params["gcb"] * (x[3] - x[5])
+        result.append((params["atp"] * top + params["abp"] * bottom, params["atn"] * top + params["abn"] * bottom))
+    return np.array(result)
+
+
+def fit_delay(ratio, frequency):
+    """Pole and right-half-plane zero of the input pairs, from their measured
+    transfer into the held gates over the model's own, fitted from 1 to 40 MHz."""
+    band = (frequency >= 1e6) & (frequency <= 4e7)
+    omega = 2 * np.pi * frequency[band]
+    best = None
+    for pole in np.logspace(-10, -7.5, 101):
+        for zero in np.concatenate([[0.0], np.logspace(-10, -7.5, 101)]):
+            shape = (1 - 1j * omega * zero) / (1 + 1j * omega * pole)
+            error = np.sum(np.abs(shape - ratio[band]) ** 2)
+            if best is None or error < best[0]:
+                best = (error, pole, zero)
+    return {"taup": best[1], "tauz": best[2]}
+
+
+def gate_entry(conductance, capacitance):
+    """One entry of the gate pair's admittance, g + s c over the band, as the
+    model holds it: c directly where it leads g, else g/(1 + s tau) with
+    tau = -c/g. The lagging form keeps the same slope in band and rolls off
+    above 1/tau, where the measured, non-reciprocal matrix would otherwise
+    put a pole of the gate pair in the right half plane."""
+    if conductance != 0 and capacitance / conductance < 0:
+        return conductance, 0.0, -capacitance / conductance
+    return conductance, capacitance, 0.0
+
+
+def card(stage, gate, pairs, nodes, capacitance, index):
+    """Model parameters at one common mode from the block runs."""
+    s = stage[index]
+    g = gate[index]
+    frequency = s["frequency"]
+    low = 0
+    mid = int(np.argmin(np.abs(frequency - 1e6)))
+    omega = 2 * np.pi * frequency[mid]
+    fit = frequency >= 1e3
+    ccap = {node: sum(value for value, where in capacitance.values() if where == node) for node in NODES}
+    params = {"vq": float(s["cm"][low].real), "vos": float(s["offset"][low].real)}
+
+    # folding nodes, and the share of each one's current at each gate
+    for node, prefix in (("dn2", "t"), ("dp2", "b")):
+        data = nodes[node][index]
+        go, gc, tau, total = fit_folding(frequency[fit], 1 / data["z"][fit])
+        params.update({f"go{prefix}": go, f"gc{prefix}": gc, f"tau{prefix}": tau,
+                       f"cf{prefix}": max(total - ccap[node], 0.0), f"ccf{prefix}": ccap[node],
+                       f"a{prefix}p": data["tp"][low].real, f"a{prefix}n": data["tn"][low].real})
+
+    # split nodes
+    p = pairs[index]
+    held = {node: (nodes[node][index]["tp"] + nodes[node][index]["tn"])[low].real for node in NODES}
+    for node, prefix, drive in (("sn2", "n", "vsn"), ("sp2", "p", "vsp")):
+        admittance = 1 / nodes[node][index]["z"]
+        params.update({f"gs{prefix}": max(admittance[low].real, 1e-9),
+                       f"cs{prefix}": max(admittance[mid].imag / omega - ccap[node], 0.0),
+                       f"ks{prefix}": held[node] / held[SPLIT[node]],
+                       f"bs{prefix}": float(p[drive][low].real), f"ccs{prefix}": ccap[node]})
+
+    # pair currents into the folding nodes, from the current at each gate
+    transfer = np.array([[nodes["dn2"][index]["tp"][low].real, nodes["dp2"][index]["tp"][low].real],
+                         [nodes["dn2"][index]["tn"][low].real, nodes["dp2"][index]["tn"][low].real]])
+    measured = np.array([p["tp"][low].real, p["tn"][low].real])
+    top, bottom = p["dn"][low].real, p["dp"][low].real
+    if abs(top + bottom) < 1e-9:
+        raise ModelError("no input transconductance at a common mode")
+    if abs(np.linalg.det(transfer)) > 0.05 * np.abs(transfer).prod(axis=1).sum():
+        folding = np.linalg.solve(transfer, measured)
+    else:
+        # both cascodes reach the gates in the same ratio; split by the pairs' own currents
+        folding = measured.sum() / transfer.sum(axis=0) * np.array([top, bottom]) / (top + bottom)
+    params["gmt"] = folding[0] - params["ksn"] * params["gsn"] * params["bsn"]
+    params["gmb"] = folding[1] - params["ksp"] * params["gsp"] * params["bsp"]
+    # tail currents of the pairs, the slew limits
+    params["itop"] = max(abs(float(s["in"][low].real)), 1e-7)
+    params["ibot"] = max(abs(float(s["ip"][low].real)), 1e-7)
+    # The folding nodes pass the capacitors' current within the pairs' tails.
+    params["ifold"] = params["itop"] + params["ibot"]
+    model_held = held_transfer(params, frequency).sum(axis=1)
+    params.update(fit_delay((p["tp"] + p["tn"]) / model_held, frequency))
+
+    # output gates, from a current into each gate in turn
+    params["cgdp"] = abs(s["ygp"][mid].imag) / omega
+    params["cgdn"] = abs(s["ygn"][mid].imag) / omega
+    impedance = np.array([[[s["zpp"][i], g["zpn"][i]], [s["znp"][i], g["znn"][i]]] for i in (low, mid)])
+    admittance = [np.linalg.inv(matrix) for matrix in impedance]
+    conductance = admittance[0].real
+    capacitance_matrix = admittance[1].imag / omega - np.diag([params["cgdp"], params["cgdn"]])
+    for row, column, name in ((0, 0, "11"), (0, 1, "12"), (1, 0, "21"), (1, 1, "22")):
+        entry = gate_entry(float(conductance[row, column]), float(capacitance_matrix[row, column]))
+        params.update({"g" + name: entry[0], "c" + name: entry[1], "tg" + name: entry[2]})
+    gms = np.linalg.solve(impedance[0].real.T, np.array([s["iop"][low].real, g["ion"][low].real]))
+    params["gmp"], params["gmn"] = float(gms[0]), float(gms[1])
+    params["go"] = max(s["yo"][low].real, 0.0)
+    params["co"] = max(s["yo"][mid].imag / omega - params["cgdp"] - params["cgdn"], 0.0)
+    if params["gmp"] + params["gmn"] <= 0:
+        raise ModelError(f"output stage gm not positive at {params['vq']:.3f} V")
+    return params
+
+
+def measure_capacitors(capacitors, header, folder):
+    lines = ["* model bench capacitor values", f".include {header}"]
+    for name, _, line in capacitors:
+        words = line.split()
+        lines.append(" ".join([words[0] + "_alone", f"a_{name}", "0"] + words[3:]))
+        lines.append(f"v_{name} a_{name} 0 dc 0 ac 1")
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    for name, _, _ in capacitors:
+        lines.append(f"let c_{name} = imag(-i(v_{name}))/(2*pi*1e6)")
+        lines.append(f'echo "c_{name} = $&c_{name}"')
+    lines += [".endc", ".end", ""]
+    run("\n".join(lines), "capacitors", folder)
+    values = {}
+    nodes = {name: node for name, node, _ in capacitors}
+    for line in open(os.path.join(folder, "capacitors.log")):
+        match = re.match(r"c_(\S+) = (\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    for name, _, _ in capacitors:
+        if name not in values or not values[name] > 0:
+            raise ModelError(f"no capacitance measured for {name}")
+    return {name: (values[name], nodes[name]) for name, _, _ in capacitors}
+
+
+# ==============================================================================
+# Loop figures
+# ==============================================================================
+
+def transistor_loops(folder):
+    data = wrdata.read(os.path.join(folder, "openloop.dat"),
+                       ["frequency", "out_re", "out_im", "inn_re", "inn_im", "gp_re", "gp_im", "cm", "vsup"])
+    gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
+    starts = [0] + list(np.nonzero(np.diff(data["frequency"]) < 0)[0] + 1) + [len(gain)]
+    loops = []
+    for first, last in zip(starts[:-1], starts[1:]):
+        rows = slice(first, last)
+        _, unity, margin = figures.loop_figures(data["frequency"][rows], gain[rows])
+        loops.append((float(data["cm"][first]), unity, margin))
+    return loops
+
+
+def card_line(params):
+    """The .model line of a card."""
+    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
+    return f".model alpbuf_card alpbuf_model {values}"
+
+
+def model_loop(params, cm, vdd, temp, folder, index):
+    deck = [f"* alpbuf model loop at {cm:.3f} V",
+            ".control", f"pre_osdi {OSDI}", ".endc",
+            f".param vdd={vdd}", f".param cm={cm}", f".temp {temp}",
+            card_line(params),
+            body(MODEL_LOOP)]
+    name = f"model_loop_{index:02d}"
+    run("\n".join(deck), name, folder)
+    data = wrdata.read(os.path.join(folder, "model_openloop.dat"), ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
+    os.replace(os.path.join(folder, "model_openloop.dat"), os.path.join(folder, name + ".dat"))
+    gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
+    _, unity, margin = figures.loop_figures(data["frequency"], gain)
+    return unity, margin
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    if not os.path.exists(OSDI):
+        print(f"error: {OSDI} is missing; run make model", file=sys.stderr)
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("set num_threads=1\n")
+    try:
+        capacitors = top_capacitors()
+        capacitance = measure_capacitors(capacitors, header, folder)
+
+        # transistors
+        run(f"* alpbuf openloop for the model bench\n.include {header}\n.include {netlist}\n.include {TOP}\n"
+            + body(OPENLOOP, drop=(".include circuits/alpbuf.sp", ".param vdd")), "openloop", folder)
+        loops = transistor_loops(folder)
+
+        # blocks
+        lines = [line for _, _, line in capacitors]
+        run(f"* alpbuf model blocks\n.include {header}\n.include {netlist}\n" + "\n".join(lines) + "\n"
+            + open(BLOCKS).read(), "blocks", folder)
+        stage = read_blocks(os.path.join(folder, "blocks_stage.dat"))
+        gate = read_blocks(os.path.join(folder, "blocks_gn.dat"))
+        pairs = read_blocks(os.path.join(folder, "blocks_pairs.dat"))
+        nodes = {node: read_blocks(os.path.join(folder, f"blocks_{node}.dat")) for node in NODES}
+        counts = {len(stage), len(gate), len(pairs)} | {len(value) for value in nodes.values()}
+        if counts != {len(loops)}:
+            raise ModelError(f"block runs cover {sorted(counts)} common modes, openloop {len(loops)}")
+
+        # model at every common mode
+        errors, margins, cards = [], [], []
+        for index, (cm, unity, margin) in enumerate(loops):
+            params = card(stage, gate, pairs, nodes, capacitance, index)
+            cards.append(params)
+            if abs(params["vq"] - cm) > 1e-6:
+                raise ModelError(f"block run at {params['vq']:.3f} V against openloop at {cm:.3f} V")
+            model_unity, model_margin = model_loop(params, cm, vdd, temp, folder, index)
+            error = 100 * (model_unity / unity - 1)
+            errors.append(error)
+            margins.append(model_margin)
+            print(f"# cm {cm:.3f} V: transistors {unity / 1e6:.3f} MHz {margin:.1f} deg, "
+                  f"model {model_unity / 1e6:.3f} MHz {model_margin:.1f} deg, error {error:+.2f}%")
+    except (ModelError, wrdata.DataError, figures.FigureError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "cards.json"), "w") as record:
+        json.dump({"vdd": vdd, "temp": temp, "cards": cards}, record, indent=1)
+    worst = max(errors, key=abs)
+    print(f"ugb_error_pct = {abs(worst):.3f}")
+    print(f"pm_deg = {min(margins):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+Model misses the transistors' UGB where the pairs hand over
+===========================================================
+
+The Verilog-A model takes its parameters from block runs of the corner's
+netlist (benches/model_blocks.sp), never from the buffer's own loop. With out
+held for AC, the runs measure the pairs' current into the output gates with
+both gates held, the impedance of each split and folding node and the current
+that a unit injection there delivers to the held gates (the share of each
+compensation capacitor), the 2 by 2 impedance of the gate pair gp and gn, the
+output stage's gm from each gate, and the output node's own admittance with
+the gates held. The model bench compares the model with the openloop deck at
+every common mode.
+
+Three structures were tried before the present one held, each run with
+`signoff sim signoff/alpbuf.toml model` on the extracted input stage.
+
+1. Lumped nodes: each split and folding node a conductance and a
+   capacitance, one output gate. UGB 7 to 23 % high at tt and the phase margin
+   25 deg high, because the folding nodes showed a negative capacitance of up
+   to 26 pF that a plain node cannot hold.
+2. Cascode gates as a state: the folding node's admittance fitted as
+   go + gc (1 + s tau)/(1 + 2 s tau) + s C, two cascodes sharing one gate of
+   finite impedance (pcas, ncas), plus the split node's swing with the input
+   and a pole and right-half-plane zero on the pairs' path fitted to their
+   transfer into the held gates. The phase margin then agreed within 3 deg in
+   the NMOS pair's range, but UGB in the PMOS pair's range at ff_hot was 31 to
+   71 % high.
+3. Two output gates: the bottom folding current reaches gn, not gp, and with
+   out moving gn swings 1.5 times gp at ff_hot and 0.3 V, while a current into
+   either gate moves them in a fixed ratio. With the gate pair as two coupled
+   nodes the PMOS-range error at ff_hot fell to 16 to 18 %.
+
+The present model keeps structure 3 and delivers the whole conductive current
+of each folding node to the gates, as the block runs show (a unit injection
+reaches the held gates at 0.97 to 1.0 up to 10 MHz while the node's admittance
+changes by 20 %). A second-order fit (two poles, two zeros) of the pairs' delay and a fit band moved
+to 2 to 30 MHz were tried and made the phase margin worse, so neither was kept.
+
+The worst UGB error over the common modes, from the model bench at each corner
+(`signoff sim signoff/alpbuf.toml model`, extracted input stage):
+
+======== ============ =========================== ==================
+Corner   Worst error  Where                       Away from hand-over
+======== ============ =========================== ==================
+tt       11.2 %       0.6 V                       5.3 %
+ss_cold  15.9 %       0.5 V                       3.7 %
+ss_hot   11.8 %       0.7 V                       7.6 %
+ff_cold  29.2 %       0.7 V                       5.7 %
+ff_hot   17.1 %       0.1 V                       15.2 %
+======== ============ =========================== ==================
+
+The model's phase margin is 56.9 deg or more, against 58.2 deg on the
+transistors, and the split-node fault takes it to -19 deg at ff_hot (32 deg on
+the transistors).
+
+The limit is the decomposition, not the fits. A loop built directly from the
+measured block transfers, with no fitted element, is itself 5 to 10 % high
+near 10 MHz at ff_hot, where the loop gain flattens between 10 and 30 MHz and a
+small error in magnitude moves the crossing a long way. Where the pairs hand
+over, the tail and clamp nodes couple both pairs and neither block run sees
+that coupling with the other pair's drains held. The row stays pending with
+these figures.

@@ -93,9 +93,9 @@ On a fresh machine of the project's kind, two commands do all set-up and work:
 
 `bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 760 s on 8 cores (`bash .ci/run` in a fresh clone of 3b8ee16 with an empty HOME, 2026-12-25).
 
-Other targets: `make layout` and `make layout-png` draw the input stage and its picture, `make crossings` runs the shortest benches at the crossings of the ranges and writes doc/crossings.rst, and `make wellbias` records the well's forward bias and substrate current.
+Other targets: `make layout` and `make layout-png` draw the input stage and its picture, `make model` compiles the Verilog-A model (model/alpbuf.va) with OpenVAF, `make crossings` runs the shortest benches at the crossings of the ranges and writes doc/crossings.rst, and `make wellbias` records the well's forward bias and substrate current. Three records are too long for CI and are written by their own targets: `make offset-record` (300 mismatch samples at three corners and three common modes, doc/records/offset_samples.csv), `make settling` (setpoint steps on the model at the five corners, doc/records/settling.csv) and `make datasheet`, which writes doc/datasheet.md and its curves from the last `signoff run` and those records.
 
-The project needs these tools on the machine: ngspice 45, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` runs the benches at every corner, judges each figure against the locked rows and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
+The project needs these tools on the machine: ngspice 45, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with pip, and `signoff`, the project's sign-off command. `signoff` runs the benches at every corner, judges each figure against the locked rows and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
 
 ## 4 Verification
 
@@ -113,6 +113,7 @@ Every row runs on the whole buffer in a plain ngspice deck in benches/. The deck
 | startup | settle_us, peak_mv | VDD ramped in 1 us and 100 us |
 | wellbias | tail_fwd_mv, split_fwd_mv, substrate_ua, substrate_peak_ua | Follow sequence after a 1 us supply ramp, with the kit's vertical PNP at the well's p+ areas; recorded |
 | share | nmos_share, pmos_share | Input stage alone, current injected at sn2 and sp2, share reaching the differential output; recorded |
+| model | ugb_error_pct, pm_deg | Command bench (alpbuf_meas.model). Block runs of the corner's netlist (benches/model_blocks.sp) give the Verilog-A model's card at every openloop common mode, the model's loop (benches/model_openloop.sp) is compared with the transistors' openloop deck, and the worst UGB error and the model's own worst phase margin are printed |
 
 The figures of openloop, noise, gm, follow, step and startup, and the crossing record, are computed from ngspice's data files by the Python package alpbuf_meas, which has its own tests in tests/. Each operating point behind an .ac or .noise analysis is checked for supply current, so that a zero-current state cannot pass unnoticed.
 
