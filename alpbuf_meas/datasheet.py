@@ -9,6 +9,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -28,8 +29,13 @@ DEFAULTS = {
     "layout":    "doc/alpbuf_input_layout.png",
     "top":       "circuits/alpbuf.sp",
     "stage":     "circuits/alpbuf_output.sp",
+    "wellbias":  "build/signoff/alpbuf.sim.wellbias/spec/wellbias",
+    "crossings": "doc/crossings.rst",
     "datasheet": "doc/datasheet.md",
 }
+
+WELLBIAS_FIGURES = ["tail_fwd_mv", "split_fwd_mv", "substrate_ua", "substrate_peak_ua"]
+RAMPS            = [1, 100]
 
 VALUE_COLUMNS    = ["row", "where", "value", "unit", "netlist"]
 SETTLING_COLUMNS = ["corner", "start_v", "end_v", "settle_us"]
@@ -376,6 +382,49 @@ def recorded(spec, bench, corner, name):
 # Records
 # ==============================================================================
 
+def read_wellbias(folder, corners):
+    """Figures of make wellbias, echoed as "name = number" in each run's log."""
+    result = {}
+    for corner in corners:
+        path = os.path.join(folder, corner, "run.log")
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+        found = {}
+        for name in WELLBIAS_FIGURES:
+            matches = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+            if len(matches) != 1:
+                raise DatasheetError(f"{path}: {name} printed {len(matches)} times")
+            found[name] = _number(matches[0], f"{path}: {name}")
+        result[corner] = found
+    return result
+
+
+def read_crossing_table(path):
+    """The figures table of the crossing record, a list-table of rows."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        start = lines.index("2 Figures against the specification")
+    except ValueError:
+        raise DatasheetError(f"{path}: no figures section") from None
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("3 ") and rows:
+            break
+        stripped = line.strip()
+        if stripped.startswith("* - "):
+            rows.append([stripped[4:]])
+        elif stripped.startswith("- ") and rows:
+            rows[-1].append(stripped[2:].replace("**", ""))
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1:
+        raise DatasheetError(f"{path}: figures table not read")
+    return rows[0], rows[1:]
+
+
 def read_settling(path, corners):
     """Rows of the model's settling record, with its '#' header lines."""
     lines = _read_lines(path)
@@ -543,6 +592,10 @@ def collect(root, paths):
     follow = wrdata.read(_bench_file(spec, "follow", TYPICAL, "follow.dat"), ["time", "src", "inp", "out"])
     step = wrdata.read(_bench_file(spec, "step", TYPICAL, "step.dat"), ["time", "src", "out"])
     windows = [recorded(spec, "gm", corner, "window_mv") for corner in names]
+    startup_peaks = {(corner, ramp): recorded(spec, "startup", f"{corner}_ramp_us_{ramp}", "peak_mv")
+                     for corner in names for ramp in RAMPS}
+    wellbias = read_wellbias(at("wellbias"), names)
+    crossing_table = read_crossing_table(at("crossings"))
 
     # netlists
     ports = read_ports(at("top"))
@@ -566,7 +619,8 @@ def collect(root, paths):
     return {"corners": corners, "rows": judged, "pending": open_items, "report": report,
             "commit": commit, "date": date, "drawn": drawn, "samples": samples,
             "offset_stats": offset_stats, "offset_corners": offset_corners, "fractions": fractions,
-            "settling": settling, "settling_notes": settling_notes, "sweeps": sweeps, "gm": gm,
+            "settling": settling, "settling_notes": settling_notes,
+            "startup_peaks": startup_peaks, "wellbias": wellbias, "crossing_table": crossing_table, "sweeps": sweeps, "gm": gm,
             "noise": noise, "follow": follow, "step": step, "windows": windows,
             "capacitors": capacitors, "output_pair": output_pair, "by_name": by_name}
 
@@ -744,12 +798,34 @@ def render(data):
     lines += [f"Figure {number} shows the histogram of every sample, with all common modes of a "
               "corner in one outline.", "", f"![Figure {number}: offset histogram](datasheet/offset.png)", ""]
 
+    # held figures
+    lines += _section("5 Recorded figures")
+    lines += [f"The start-up bench of {run} records how far out rises above the setpoint while VDD "
+              "ramps, with the input at mid-supply. The next table gives that peak at each corner "
+              "for both ramps.", ""]
+    lines += _table(["Corner", "1 us ramp (mV)", "100 us ramp (mV)"],
+                    [[name, _format(data["startup_peaks"][(name, 1)]), _format(data["startup_peaks"][(name, 100)])]
+                     for name in [corner["name"] for corner in corners]])
+    lines += ["The PMOS pair's well is forward biased, and the kit's vertical PNP at each p+ area of "
+              "the well gives the substrate current. `make wellbias`, run after the same sign-off "
+              "run, records the peak forward bias and that current over the follow sequence after "
+              "a 1 us supply ramp. The next table gives its figures.", ""]
+    lines += _table(["Corner", "Tail to well, peak (mV)", "Split node to well, peak (mV)",
+                     "Substrate, settled (uA)", "Substrate, peak (uA)"],
+                    [[name] + [_format(data["wellbias"][name][figure]) for figure in WELLBIAS_FIGURES]
+                     for name in [corner["name"] for corner in corners]])
+    header, body = data["crossing_table"]
+    lines += ["The shortest benches also ran once at the crossings of the specification's ranges "
+              "(`make crossings`, recorded in the crossing record with the date of its runs). The "
+              "next table is copied from that record.", ""]
+    lines += _table(header, body)
+
     # changes from the original
-    lines += _section("5 Changes from the 3.3 V, 0.35 um original")
+    lines += _section("6 Changes from the 3.3 V, 0.35 um original")
     lines += _original(data, by_name)
 
     # not met
-    lines += _section("6 Rows not met")
+    lines += _section("7 Rows not met")
     lines += [f"The items below stand on the pending list of the sign-off configuration. Each is "
               f"given with its best figure from {run} and the reason recorded with it.", ""]
     lines += _table(["Item", "Best figure", "Reason"],
@@ -821,7 +897,7 @@ def _original(data, by_name):
          f"{_format(power['stats']['max'])} mW at {TYPICAL}, load current excluded"],
         ["Area", ORIGINAL["area"], f"input stage {width} by {height} um, other blocks not drawn"]])
 
-    lines += ["### 5.1 Supply and devices", "",
+    lines += ["### 6.1 Supply and devices", "",
               "The original runs from 3.3 V, where a complementary pair and its cascodes have room "
               "to spare. alpbuf runs from 1.62 to 1.98 V on the kit's 1.8 V devices, so every stack "
               "was rebuilt for about half the headroom. The NMOS pair uses nfet_01v8_lvt for its lower "
@@ -829,7 +905,7 @@ def _original(data, by_name):
               "run near weak inversion, so the gm of each pair follows its current and the clamp "
               "keeps the sum flat as it steers the tail.", ""]
 
-    lines += ["### 5.2 Overlap window and well bias", "",
+    lines += ["### 6.2 Overlap window and well bias", "",
               "At ss, 1.62 V and -40 C a wide pfet_01v8 device needs about 1.03 V of source-gate "
               "voltage and a wide nfet_01v8_lvt device about 0.46 V, as read from the kit one "
               "device at a time (alpbuf architecture, section 3 Budgets). With a tail of about 80 mV "
@@ -846,7 +922,7 @@ def _original(data, by_name):
               "vertical PNP at every p+ area in the well, whose substrate current has a budget of "
               "1 uA settled and 10 uA at its peak.", ""]
 
-    lines += ["### 5.3 Compensation", "",
+    lines += ["### 6.3 Compensation", "",
               "The original puts the larger part of its compensation on the split nodes. alpbuf "
               "puts most of it on the bottom folding node, for two reasons. Only the split node of "
               "a conducting pair acts, because a pair that is cut off leaves its split node "
@@ -861,7 +937,7 @@ def _original(data, by_name):
                       f"{_format(capacitor['w'])} by {_format(capacitor['l'])}", f"{capacitor['pf']:.1f}"]
                      for capacitor in data["capacitors"]])
 
-    lines += ["### 5.4 Class-AB output", "",
+    lines += ["### 6.4 Class-AB output", "",
               "At 1.62 V two gate voltages and a current source must fit in each translinear stack "
               "of the floating class-AB control, so both loops and the output pair use lvt devices. "
               f"The output pair has a PMOS device in {p_model.removeprefix('sky130_fd_pr__')} of "
@@ -870,7 +946,7 @@ def _original(data, by_name):
               f"W/L {_format(n_size['w'])}/{_format(n_size['l'])} um. Their length keeps the output "
               "PMOS's gate voltage and output resistance up at ff and 125 C.", ""]
 
-    lines += ["### 5.5 Power and area", "",
+    lines += ["### 6.5 Power and area", "",
               f"alpbuf draws {_format(power['stats']['max'])} mW at {TYPICAL} at the worst common "
               "mode, excluding the load current, against about 2.8 mW for the original at 3.3 V. "
               "The input stage alone measures "

@@ -155,3 +155,29 @@ def test_settling_record_is_read():
 def test_bad_settling_record_fails(name):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_settling(os.path.join(CASES, name), CORNERS)
+
+
+def test_wellbias_figures_read_per_corner():
+    figures = datasheet.read_wellbias(os.path.join(CASES, "wellbias"), ["tt"])
+    assert figures["tt"]["substrate_peak_ua"] == pytest.approx(0.6955)
+    assert figures["tt"]["tail_fwd_mv"] == pytest.approx(542.5)
+
+
+def test_wellbias_missing_corner_or_repeated_figure_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_wellbias(os.path.join(CASES, "wellbias"), ["tt", "ss_cold"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_wellbias(os.path.join(CASES, "wellbias_twice"), ["tt"])
+
+
+def test_crossing_table_copied_without_emphasis():
+    header, body = datasheet.read_crossing_table(os.path.join(CASES, "crossings.rst"))
+    assert header == ["Row", "Limit", "ss_cold"]
+    assert body == [["gain", "at least 80", "71.3, missed"], ["follow", "at most 5", "0.1065"]]
+
+
+def test_ragged_or_missing_crossing_table_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_crossing_table(os.path.join(CASES, "crossings_ragged.rst"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_crossing_table(os.path.join(CASES, "absent.rst"))
