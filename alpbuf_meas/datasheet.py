@@ -425,6 +425,15 @@ def read_crossing_table(path):
     return rows[0], rows[1:]
 
 
+def read_crossing_date(path):
+    """Date and time of the crossing runs, as the record states them."""
+    text = " ".join(open(path).read().split())
+    match = re.search(r"on (\d{4}-\d{2}-\d{2}) at (\d{2}:\d{2}) UTC", text)
+    if not match:
+        raise DatasheetError(f"{path}: no date of the runs")
+    return f"{match.group(1)} {match.group(2)} UTC"
+
+
 def read_settling(path, corners):
     """Rows of the model's settling record, with its '#' header lines."""
     lines = _read_lines(path)
@@ -596,6 +605,7 @@ def collect(root, paths):
                      for corner in names for ramp in RAMPS}
     wellbias = read_wellbias(at("wellbias"), names)
     crossing_table = read_crossing_table(at("crossings"))
+    crossing_date = read_crossing_date(at("crossings"))
 
     # netlists
     ports = read_ports(at("top"))
@@ -620,7 +630,8 @@ def collect(root, paths):
             "commit": commit, "date": date, "drawn": drawn, "samples": samples,
             "offset_stats": offset_stats, "offset_corners": offset_corners, "fractions": fractions,
             "settling": settling, "settling_notes": settling_notes,
-            "startup_peaks": startup_peaks, "wellbias": wellbias, "crossing_table": crossing_table, "sweeps": sweeps, "gm": gm,
+            "startup_peaks": startup_peaks, "wellbias": wellbias, "crossing_table": crossing_table,
+            "crossing_date": crossing_date, "sweeps": sweeps, "gm": gm,
             "noise": noise, "follow": follow, "step": step, "windows": windows,
             "capacitors": capacitors, "output_pair": output_pair, "by_name": by_name}
 
@@ -739,7 +750,7 @@ def render(data):
         lines += ["A stretch row is a goal beyond the specification and gates nothing.", ""]
     meaning = {
         "PASS": "Every row was met.",
-        "OPEN": "Every row that is not met stands on the pending list, given in section 6.",
+        "OPEN": "Every row that is not met stands on the pending list, given in section 7.",
     }.get(verdict, "Some checks failed outside the pending list, and the figures above are not signed off.")
     lines += [f"The run's verdict was SIGNOFF {verdict}. {meaning}", ""]
 
@@ -775,6 +786,22 @@ def render(data):
               f"model (source: model). The record's header reads: \"{header}\"", "",
               f"![Figure {number}: settling record](datasheet/settling.png)", ""]
     number += 1
+    lines += ["The next table gives the slowest settling to 1 mV of each corner in that record, "
+              "for steps of more than 0.5 V and for the 20 mV steps.", ""]
+    body = []
+    for corner in [corner["name"] for corner in corners]:
+        steps = [record for record in data["settling"] if record["corner"] == corner]
+        large = [record for record in steps if abs(record["end_v"] - record["start_v"]) > 0.5]
+        small = [record for record in steps if abs(record["end_v"] - record["start_v"]) <= 0.05]
+        cells = [corner]
+        for group in (large, small):
+            if not group:
+                raise DatasheetError(f"settling record: no step of that size at {corner}")
+            slowest = max(group, key=lambda record: record["settle_us"])
+            cells.append(f"{_format(slowest['settle_us'])} ({_format(slowest['start_v'])} to "
+                         f"{_format(slowest['end_v'])} V)")
+        body.append(cells)
+    lines += _table(["Corner", "Large steps, slowest (us)", "20 mV steps, slowest (us)"], body)
     width, height = INPUT_STAGE_UM
     lines += [f"Figure {number} shows the drawn input stage, {width} by {height} um, as drawn by "
               "make layout-png from the layout that make layout writes.", "",
@@ -816,8 +843,8 @@ def render(data):
                      for name in [corner["name"] for corner in corners]])
     header, body = data["crossing_table"]
     lines += ["The shortest benches also ran once at the crossings of the specification's ranges "
-              "(`make crossings`, recorded in the crossing record with the date of its runs). The "
-              "next table is copied from that record.", ""]
+              f"(`make crossings`, runs of {data['crossing_date']}), outside the sign-off run. The "
+              "next table is copied from the crossing record.", ""]
     lines += _table(header, body)
 
     # changes from the original

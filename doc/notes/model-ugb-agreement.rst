@@ -36,22 +36,29 @@ reaches the held gates at 0.97 to 1.0 up to 10 MHz while the node's admittance
 changes by 20 %). A second-order fit (two poles, two zeros) of the pairs' delay and a fit band moved
 to 2 to 30 MHz were tried and made the phase margin worse, so neither was kept.
 
-The worst UGB error over the common modes, from the model bench at each corner
-(`signoff sim signoff/alpbuf.toml model`, extracted input stage):
+Each entry of the gate pair's admittance is held as g + s c where c leads g,
+and as g/(1 + s tau) with tau = -c/g where it lags. The fitted matrix is not
+reciprocal, and held as g + s c throughout it put a pole of the gate pair near
+1 Grad/s in the right half plane, which AC does not show and which stopped
+every transient of the settling record. Adding capacitance to both gates until
+that pole left cost 7 to 17 deg of the model's phase margin and was not kept.
 
-======== ============ =========================== ==================
-Corner   Worst error  Where                       Away from hand-over
-======== ============ =========================== ==================
-tt       11.2 %       0.6 V                       5.3 %
-ss_cold  15.9 %       0.5 V                       3.7 %
-ss_hot   11.8 %       0.7 V                       7.6 %
-ff_cold  29.2 %       0.7 V                       5.7 %
-ff_hot   17.1 %       0.1 V                       15.2 %
-======== ============ =========================== ==================
+The worst UGB error over the common modes, from the model bench of the
+sign-off run of commit b33a9a3 (extracted input stage):
 
-The model's phase margin is 56.9 deg or more, against 58.2 deg on the
-transistors, and the split-node fault takes it to -19 deg at ff_hot (32 deg on
-the transistors).
+======== ============ ======================= ========================
+Corner   Worst error  Where                   Away from the hand-over
+======== ============ ======================= ========================
+tt       11.1 %       0.6 V                   5.6 %
+ss_cold  16.0 %       0.5 V                   5.1 %
+ss_hot   11.0 %       0.7 V                   7.2 %
+ff_cold  29.1 %       0.7 V                   5.8 %
+ff_hot   15.7 %       1.8 V                   15.7 % (at both ends)
+======== ============ ======================= ========================
+
+The model's phase margin in the same run is 57.6 deg or more, against 58.2 deg
+on the transistors, and the split-node fault takes it to -19 deg at ff_hot
+(32 deg on the transistors, `signoff sim` on a patched copy).
 
 The limit is the decomposition, not the fits. A loop built directly from the
 measured block transfers, with no fitted element, is itself 5 to 10 % high
