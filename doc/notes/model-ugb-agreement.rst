@@ -60,6 +60,16 @@ The model's phase margin in the same run is 57.6 deg or more, against 58.2 deg
 on the transistors, and the split-node fault takes it to -19 deg at ff_hot
 (32 deg on the transistors, `signoff sim` on a patched copy).
 
+The large-signal parts are simpler than the small-signal ones. The pairs'
+currents and the folding nodes' current swing are each limited by the tail
+current of the pairs at that common mode, which gives the slew rate. The
+output conductance acts within 0.1 V of the level the card was taken at, so a
+card also serves steps that start far from it, and the output swing is held
+30 mV from each rail by a fixed soft clamp that no block run sets. The input
+offset is the transistors' systematic offset at the card's level, with no
+mismatch. The settling record steps each corner's model with the card nearest
+to the step's end.
+
 The limit is the decomposition, not the fits. A loop built directly from the
 measured block transfers, with no fitted element, is itself 5 to 10 % high
 near 10 MHz at ff_hot, where the loop gain flattens between 10 and 30 MHz and a
