@@ -14,14 +14,11 @@ def openloop(folder):
     data = wrdata.read(os.path.join(folder, "openloop.dat"),
                        ["frequency", "out_re", "out_im", "inn_re", "inn_im", "gp_re", "gp_im", "cm", "vsup"])
     vdd = data["vsup"][0]
-    inverting = data["inn_re"] + 1j * data["inn_im"]
-    gain = -(data["out_re"] + 1j * data["out_im"]) / inverting
-    gate = (data["gp_re"] + 1j * data["gp_im"]) / inverting
+    gain = figures.loop_gain(data)
+    gate = (data["gp_re"] + 1j * data["gp_im"]) / (data["inn_re"] + 1j * data["inn_im"])
     printed_gain = False
-    starts = [0] + list(np.nonzero(np.diff(data["frequency"]) < 0)[0] + 1) + [len(gain)]
-    for first, last in zip(starts[:-1], starts[1:]):
-        cm = data["cm"][first]
-        rows = slice(first, last)
+    for rows in figures.sweeps(data["frequency"]):
+        cm = data["cm"][rows.start]
         gain_db, unity, margin = figures.loop_figures(data["frequency"][rows], gain[rows])
         print(f"# cm {cm:.3f} V: gain {gain_db:.1f} dB, ugb {unity / 1e6:.2f} MHz, pm {margin:.1f} deg")
         if abs(cm - vdd / 2) < 1e-6:

@@ -338,10 +338,8 @@ def loop_sweeps(spec, corners):
         data = wrdata.read(_bench_file(spec, "openloop", corner, "openloop.dat"),
                            ["frequency", "out_re", "out_im", "inn_re", "inn_im", "cm", "vsup"])
         vdd = data["vsup"][0]
-        gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
-        starts = [0] + list(np.nonzero(np.diff(data["frequency"]) < 0)[0] + 1) + [len(gain)]
-        blocks = {round(data["cm"][first], 6): slice(first, last)
-                  for first, last in zip(starts[:-1], starts[1:])}
+        gain = figures.loop_gain(data)
+        blocks = {round(data["cm"][rows.start], 6): rows for rows in figures.sweeps(data["frequency"])}
         for position, cm in (("low", 0.1), ("mid", vdd / 2), ("high", vdd - 0.1)):
             block = blocks.get(round(cm, 6))
             if block is None:

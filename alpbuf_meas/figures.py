@@ -17,6 +17,18 @@ class FigureError(Exception):
 # Loop gain
 # ==============================================================================
 
+def loop_gain(data):
+    """Loop gain -out/inn of an openloop data file read by wrdata."""
+    return -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
+
+
+def sweeps(frequency):
+    """Slices of the sweeps that wrdata appended to one file, split where the
+    frequency starts again."""
+    starts = [0] + list(np.nonzero(np.diff(frequency) < 0)[0] + 1) + [len(frequency)]
+    return [slice(first, last) for first, last in zip(starts[:-1], starts[1:])]
+
+
 def loop_figures(frequency, gain):
     """DC gain in dB, unity-gain frequency in Hz and phase margin in degrees.
 

@@ -299,34 +299,36 @@ def measure_capacitors(capacitors, header, folder):
 def transistor_loops(folder):
     data = wrdata.read(os.path.join(folder, "openloop.dat"),
                        ["frequency", "out_re", "out_im", "inn_re", "inn_im", "gp_re", "gp_im", "cm", "vsup"])
-    gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
-    starts = [0] + list(np.nonzero(np.diff(data["frequency"]) < 0)[0] + 1) + [len(gain)]
+    gain = figures.loop_gain(data)
     loops = []
-    for first, last in zip(starts[:-1], starts[1:]):
-        rows = slice(first, last)
+    for rows in figures.sweeps(data["frequency"]):
         _, unity, margin = figures.loop_figures(data["frequency"][rows], gain[rows])
-        loops.append((float(data["cm"][first]), unity, margin))
+        loops.append((float(data["cm"][rows.start]), unity, margin))
     return loops
 
 
-def card_line(params):
-    """The .model line of a card."""
-    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
-    return f".model alpbuf_card alpbuf_model {values}"
+def single_thread(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("set num_threads=1\n")
+
+
+def model_deck(title, values, params, body_path, temp):
+    """A deck of the model: title, the compiled model, .param lines, the card
+    and the body of a bench."""
+    lines = [title, ".control", f"pre_osdi {OSDI}", ".endc"]
+    lines += [f".param {name}={value}" for name, value in values.items()]
+    card = " ".join(f"{name}={value:.6g}" for name, value in sorted(params.items()))
+    lines += [f".temp {temp}", f".model alpbuf_card alpbuf_model {card}", body(body_path)]
+    return "\n".join(lines)
 
 
 def model_loop(params, cm, vdd, temp, folder, index):
-    deck = [f"* alpbuf model loop at {cm:.3f} V",
-            ".control", f"pre_osdi {OSDI}", ".endc",
-            f".param vdd={vdd}", f".param cm={cm}", f".temp {temp}",
-            card_line(params),
-            body(MODEL_LOOP)]
     name = f"model_loop_{index:02d}"
-    run("\n".join(deck), name, folder)
+    run(model_deck(f"* alpbuf model loop at {cm:.3f} V", {"vdd": vdd, "cm": cm}, params, MODEL_LOOP, temp),
+        name, folder)
     data = wrdata.read(os.path.join(folder, "model_openloop.dat"), ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
     os.replace(os.path.join(folder, "model_openloop.dat"), os.path.join(folder, name + ".dat"))
-    gain = -(data["out_re"] + 1j * data["out_im"]) / (data["inn_re"] + 1j * data["inn_im"])
-    _, unity, margin = figures.loop_figures(data["frequency"], gain)
+    _, unity, margin = figures.loop_figures(data["frequency"], figures.loop_gain(data))
     return unity, margin
 
 
@@ -346,8 +348,7 @@ def main():
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\n")
+    single_thread(folder)
     try:
         capacitors = top_capacitors()
         capacitance = measure_capacitors(capacitors, header, folder)

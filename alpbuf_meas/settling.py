@@ -55,12 +55,9 @@ def nearest(cards, level):
 
 
 def simulate(card, vdd, temp, start, end, folder, index):
-    deck = "\n".join([f"* alpbuf model step {start:.3f} V to {end:.3f} V",
-                      ".control", f"pre_osdi {model.OSDI}", ".endc",
-                      f".param vdd={vdd}", f".param start={start}", f".param end={end}", f".temp {temp}",
-                      model.card_line(card), model.body(STEP)])
     name = f"step_{index:02d}"
-    model.run(deck, name, folder)
+    model.run(model.model_deck(f"* alpbuf model step {start:.3f} V to {end:.3f} V",
+                               {"vdd": vdd, "start": start, "end": end}, card, STEP, temp), name, folder)
     data = wrdata.read(os.path.join(folder, "model_step.dat"), ["time", "v(inp)", "v(out)"])
     return settle_time(data["time"], data["v(out)"])
 
@@ -74,8 +71,7 @@ def record(runs, corners, folder):
         saved = json.load(open(path))
         work = os.path.join(folder, corner)
         os.makedirs(work, exist_ok=True)
-        with open(os.path.join(work, ".spiceinit"), "w") as init:
-            init.write("set num_threads=1\n")
+        model.single_thread(work)
         for index, (start, end) in enumerate(steps(saved["vdd"])):
             card = nearest(saved["cards"], end)
             settle = simulate(card, saved["vdd"], saved["temp"], start, end, work, index)

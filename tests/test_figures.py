@@ -223,3 +223,15 @@ def test_ramp_peak_of_a_record_cut_during_the_ramp_fails():
     signal_in = np.full_like(TIME, 0.9)
     with pytest.raises(figures.FigureError):
         figures.ramp_peak(TIME, supply, signal_in, signal_in + _bump(1e-6, 0.3))
+
+
+def test_sweeps_split_where_frequency_restarts():
+    frequency = np.array([1.0, 10.0, 100.0, 1.0, 10.0, 100.0, 1000.0])
+    parts = figures.sweeps(frequency)
+    assert [(part.start, part.stop) for part in parts] == [(0, 3), (3, 7)]
+
+
+def test_loop_gain_is_minus_out_over_inn():
+    data = {"out_re": np.array([2.0]), "out_im": np.array([0.0]),
+            "inn_re": np.array([0.0]), "inn_im": np.array([-1.0])}
+    assert figures.loop_gain(data)[0] == pytest.approx(-2j)
