@@ -112,8 +112,9 @@ The table lists every finding with its present state.
        common mode from block simulations, never from the buffer's UGB, and
        is compared at every openloop common mode with the worst error
        reported. Built as the model bench, with the gate pair gp and gn as two
-       coupled nodes; the error is 11 to 29 % at the hand-over and 4 to 17 %
-       elsewhere (note on the model's UGB agreement).
+       coupled nodes. The worst error is 11 to 29 % a corner and at most 16 %
+       away from the hand-over (model bench of the sign-off run of b33a9a3,
+       note on the model's UGB agreement).
      - model bench, model_ugb row (pending), model_phase_margin row.
    * - R10
      - The split nodes carry almost none of the compensation; the split-node

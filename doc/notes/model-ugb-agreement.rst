@@ -60,6 +60,12 @@ The model's phase margin in the same run is 57.6 deg or more, against 58.2 deg
 on the transistors, and the split-node fault takes it to -19 deg at ff_hot
 (32 deg on the transistors, `signoff sim` on a patched copy).
 
+The pairs' tail currents, read from the 0 V probes, first entered the cards
+with the wrong sign, so the top path's slew limit fell to its 0.1 uA floor and
+the operating point of a card could sit in that limit. UGB at ff_hot moved by
+up to 10 % when the sign was fixed (the magnitude is now taken); the figures
+above are from after the fix.
+
 The large-signal parts are simpler than the small-signal ones. The pairs'
 currents and the folding nodes' current swing are each limited by the tail
 current of the pairs at that common mode, which gives the slew rate. The
