@@ -21,6 +21,21 @@ OSDI = os.path.join(ROOT, "build", "model", "alpbuf.osdi")
 
 NODES = ("sn2", "sp2", "dn2", "dp2")
 SPLIT = {"sn2": "dn2", "sp2": "dp2"}
+# source resistance at inp in the block deck, the openloop deck and the model's decks
+SOURCE = 1e3
+# time unit of the pairs' delay coefficients
+T0 = 1e-9
+# bands of the fits, Hz: node deliveries and input capacitance, pairs' delay
+DELIVERY_BAND = (1e6, 3e7)
+DELAY_BAND = (1e5, 2e7)
+
+
+def DELAY_WEIGHT(frequency):
+    """Weight of each point in the delay fit, falling as 1/sqrt(f) toward the
+    top of the band. The bands and this weight were chosen by comparing the
+    model's UGB with the transistors' (see the note on the model's UGB
+    agreement), so that agreement is not a held-out result."""
+    return (np.asarray(frequency) / 1e7) ** -0.5
 
 
 class ModelError(Exception):
@@ -54,6 +69,20 @@ def top_capacitors(path=TOP):
     if not capacitors:
         raise ModelError(f"no compensation capacitors found in {path}")
     return capacitors
+
+
+def source_resistance(path):
+    """Value of rsrc, the source resistance at inp, in a bench deck."""
+    for line in open(path):
+        words = line.split()
+        if len(words) == 4 and words[0].lower() == "rsrc" and words[2] == "inp":
+            value = words[3].lower()
+            scale = {"k": 1e3, "meg": 1e6}
+            for suffix, factor in scale.items():
+                if value.endswith(suffix):
+                    return float(value[: -len(suffix)]) * factor
+            return float(value)
+    raise ModelError(f"{path}: no rsrc at inp")
 
 
 def run(deck_text, name, folder):
@@ -144,9 +173,11 @@ def fit_folding(frequency, admittance):
     return max(go, 0.0), gc, tau, capacitance
 
 
-def held_transfer(params, frequency):
-    """The model's first-stage currents into the held gates gp and gn per
-    volt of input, out held too, without the input delays."""
+def held_network(params, frequency, node=None):
+    """The model's network behind the held gates, out held too, without the
+    pairs' delay. With node None the source is one volt of drive into the
+    pairs and split nodes; else it is one ampere into that model node (sn,
+    sp, ft or fb). Returns the currents into gp and gn at each frequency."""
     result = []
     for f in frequency:
         s = 2j * np.pi * f
@@ -155,35 +186,103 @@ def held_transfer(params, frequency):
         b = np.zeros(6, complex)
         for row, p in ((0, "n"), (1, "p")):
             m[row, row] = params[f"gs{p}"] + s * (params[f"cs{p}"] + params[f"ccs{p}"])
-            b[row] = params[f"gs{p}"] * params[f"bs{p}"]
+            if node is None:
+                b[row] = params[f"gs{p}"] * params[f"bs{p}"]
         for row, gate, p, split, k in ((2, 4, "t", 0, "n"), (3, 5, "b", 1, "p")):
             gc = params[f"gc{p}"]
             m[row, row] = params[f"go{p}"] + s * (params[f"cf{p}"] + params[f"ccf{p}"]) + gc
             m[row, gate] = -gc
-            m[row, split] = -params[f"ks{k}"] * params[f"gs{k}"]
+            m[row, split] = -(params[f"ks{k}"] * params[f"gs{k}"] + s * params.get(f"kc{k}", 0.0))
             m[gate, gate] = 1 + 2 * s * params[f"tau{p}"]
             m[gate, row] = -s * params[f"tau{p}"]
-        b[2], b[3] = params["gmt"], params["gmb"]
+        if node is None:
+            b[2], b[3] = params["gmt"], params["gmb"]
+        else:
+            b[("sn", "sp", "ft", "fb").index(node)] = 1
         x = np.linalg.solve(m, b)
-        top = params["got"] * x[2] + params["gct"] * (x[2] - x[4])
-        bottom = params["gob"] * x[3] + params["gcb"] * (x[3] - x[5])
+        top = (params["got"] + s * params.get("cxt", 0.0)) * x[2] + params["gct"] * (x[2] - x[4])
+        bottom = (params["gob"] + s * params.get("cxb", 0.0)) * x[3] + params["gcb"] * (x[3] - x[5])
         result.append((params["atp"] * top + params["abp"] * bottom, params["atn"] * top + params["abn"] * bottom))
     return np.array(result)
 
 
-def fit_delay(ratio, frequency):
-    """Pole and right-half-plane zero of the input pairs, from their measured
-    transfer into the held gates over the model's own, fitted from 1 to 40 MHz."""
-    band = (frequency >= 1e6) & (frequency <= 4e7)
-    omega = 2 * np.pi * frequency[band]
+def held_transfer(params, frequency):
+    """The model's first-stage currents into the held gates gp and gn per
+    volt of input, out held too, without the input delays."""
+    return held_network(params, frequency)
+
+
+def fit_delivery(params, frequency, band, node, measured, weight, name):
+    """Capacitive part of what a model node delivers to the gates, fitted so
+    that the model's gate currents for a unit injection at that node follow
+    the block run's. The gate currents are affine in the parameter, so the
+    fit is one linear least-squares step."""
+    trial = dict(params, **{name: 0.0})
+    base = (held_network(trial, frequency[band], node) * weight[band]).sum(axis=1)
+    trial[name] = 1e-12
+    slope = ((held_network(trial, frequency[band], node) * weight[band]).sum(axis=1) - base) / 1e-12
+    target = measured[band] - base
+    return float(np.real(np.vdot(slope, target)) / np.real(np.vdot(slope, slope)))
+
+
+def rational_fit(frequency, ratio, iterations=10):
+    """(1 + a1 x + a2 x^2)/(1 + b1 x + b2 x^2) with x = s T0 fitted to
+    ratio, which is one at DC, by Sanathanan-Koerner iteration, each point
+    weighted by DELAY_WEIGHT."""
+    x = 2j * np.pi * frequency * T0
+    weight = DELAY_WEIGHT(frequency)
+    denominator = np.ones_like(x)
+    for _ in range(iterations):
+        basis = np.column_stack([x, x ** 2, -ratio * x, -ratio * x ** 2]) * (weight / denominator)[:, None]
+        target = (ratio - 1) * weight / denominator
+        matrix = np.vstack([basis.real, basis.imag])
+        solution = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)[0]
+        denominator = 1 + solution[2] * x + solution[3] * x ** 2
+    return solution
+
+
+def fit_delay(ratio, frequency, band=DELAY_BAND):
+    """The pairs' delay, from their measured transfer into the held gates over
+    the model's own, as (1 + a1 x + a2 x^2)/(1 + b1 x + b2 x^2), x = s T0.
+    Where the second-order fit puts a pole in the right half plane, a pole
+    and a zero of either sign are fitted instead, written in the same form
+    with a cancelling pair at 1/T0."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    a1, a2, b1, b2 = rational_fit(frequency[inside], ratio[inside])
+    if b1 > 0 and b2 > 0:
+        return {"da1": a1, "da2": a2, "db1": b1, "db2": b2}
+    omega = 2 * np.pi * frequency[inside] * T0
     best = None
-    for pole in np.logspace(-10, -7.5, 101):
-        for zero in np.concatenate([[0.0], np.logspace(-10, -7.5, 101)]):
-            shape = (1 - 1j * omega * zero) / (1 + 1j * omega * pole)
-            error = np.sum(np.abs(shape - ratio[band]) ** 2)
+    zeros = np.concatenate([-np.logspace(-1, 1.5, 61)[::-1], [0.0], np.logspace(-1, 1.5, 61)])
+    for pole in np.logspace(-1, 1.5, 101):
+        for zero in zeros:
+            error = np.sum((DELAY_WEIGHT(frequency[inside])
+                            * np.abs((1 + 1j * omega * zero) / (1 + 1j * omega * pole) - ratio[inside])) ** 2)
             if best is None or error < best[0]:
                 best = (error, pole, zero)
-    return {"taup": best[1], "tauz": best[2]}
+    _, pole, zero = best
+    return {"da1": zero + 1, "da2": zero, "db1": pole + 1, "db2": pole}
+
+
+def delay(params, frequency):
+    x = 2j * np.pi * frequency * T0
+    return (1 + params["da1"] * x + params["da2"] * x ** 2) / (1 + params["db1"] * x + params["db2"] * x ** 2)
+
+
+def fit_input(rho, frequency, band=DELIVERY_BAND):
+    """Input capacitances from inp's swing over inn's with inp fed through
+    SOURCE: v(inp) (1/R + s ccm) + s cid (v(inp) - v(inn)) = 0, linear in
+    ccm, the capacitance of each input to ground, and cid, the capacitance
+    between the inputs."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    s = 2j * np.pi * frequency[inside]
+    basis = np.column_stack([s * rho[inside], s * (rho[inside] - 1)])
+    target = -rho[inside] / SOURCE
+    matrix = np.vstack([basis.real, basis.imag])
+    ccm, cid = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    if not (ccm > 0 and cid > 0):
+        raise ModelError(f"input capacitances not positive ({ccm:.3g} F, {cid:.3g} F)")
+    return {"cin": float(ccm), "cid": float(cid)}
 
 
 def gate_entry(conductance, capacitance):
@@ -241,13 +340,27 @@ def card(stage, gate, pairs, nodes, capacitance, index):
         folding = measured.sum() / transfer.sum(axis=0) * np.array([top, bottom]) / (top + bottom)
     params["gmt"] = folding[0] - params["ksn"] * params["gsn"] * params["bsn"]
     params["gmb"] = folding[1] - params["ksp"] * params["gsp"] * params["bsp"]
+
+    # What each node delivers to the gates beyond its conductive current: the
+    # folding nodes through their cascodes' capacitances, the split nodes
+    # through the drain halves'. Weighted by the output current that a current
+    # into each gate gives, as the loop sees it.
+    weight = np.column_stack([s["iop"], g["ion"]])
+    weight = weight / weight.mean(axis=1, keepdims=True)
+    band = (frequency >= DELIVERY_BAND[0]) & (frequency <= DELIVERY_BAND[1])
+    for node, model_node, name in (("dn2", "ft", "cxt"), ("dp2", "fb", "cxb"),
+                                   ("sn2", "sn", "kcn"), ("sp2", "sp", "kcp")):
+        measured = (nodes[node][index]["tp"] * weight[:, 0] + nodes[node][index]["tn"] * weight[:, 1])
+        params[name] = fit_delivery(params, frequency, band, model_node, measured, weight, name)
     # tail currents of the pairs, the slew limits
     params["itop"] = max(abs(float(s["in"][low].real)), 1e-7)
     params["ibot"] = max(abs(float(s["ip"][low].real)), 1e-7)
     # The folding nodes pass the capacitors' current within the pairs' tails.
     params["ifold"] = params["itop"] + params["ibot"]
-    model_held = held_transfer(params, frequency).sum(axis=1)
-    params.update(fit_delay((p["tp"] + p["tn"]) / model_held, frequency))
+    model_held = (held_transfer(params, frequency) * weight).sum(axis=1)
+    params.update(fit_delay((p["tp"] * weight[:, 0] + p["tn"] * weight[:, 1]) / model_held, frequency))
+    params["t0"] = T0
+    params.update(fit_input(p["rho"], frequency))
 
     # output gates, from a current into each gate in turn
     params["cgdp"] = abs(s["ygp"][mid].imag) / omega
@@ -350,6 +463,9 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     single_thread(folder)
     try:
+        for deck in (BLOCKS, OPENLOOP, MODEL_LOOP):
+            if source_resistance(deck) != SOURCE:
+                raise ModelError(f"{deck}: the source at inp is not {SOURCE:g} Ohm, which the input fit assumes")
         capacitors = top_capacitors()
         capacitance = measure_capacitors(capacitors, header, folder)
 

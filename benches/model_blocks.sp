@@ -106,7 +106,7 @@ while k le count
 
   * gate pair and output stage, gates free, current into each gate in turn
   alter igp acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let zpp = v(gp)
   let znp = v(gn)
   let iop = -i(vhold)
@@ -122,7 +122,7 @@ while k le count
   alter vouto acmag = 0
   setplot $home
   alter ign acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let zpn = v(gp)
   let znn = v(gn)
   let ion = -i(vhold)
@@ -134,7 +134,7 @@ while k le count
   alter chgp = 1
   alter chgn = 1
   alter vac acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let vid = v(inp) - v(inn)
   let dn = (i(vpdn1) - i(vpdn2))/vid
   let dp = (i(vpdp2) - i(vpdp1))/vid
@@ -142,13 +142,15 @@ while k le count
   let tn = i(vhgn)/vid
   let vsn = v(sn2)/vid
   let vsp = v(sp2)/vid
-  wrdata blocks_pairs.dat dn dp tp tn vsn vsp
+  * inp's swing over inn's through the 1k source, for the input capacitances
+  let rho = v(inp)/v(inn)
+  wrdata blocks_pairs.dat dn dp tp tn vsn vsp rho
   alter vac acmag = 0
   setplot $home
 
   * compensation nodes into the held gates
   alter isn2 acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let z = v(sn2)
   let tp = i(vhgp)
   let tn = i(vhgn)
@@ -156,7 +158,7 @@ while k le count
   alter isn2 acmag = 0
   setplot $home
   alter isp2 acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let z = v(sp2)
   let tp = i(vhgp)
   let tn = i(vhgn)
@@ -164,7 +166,7 @@ while k le count
   alter isp2 acmag = 0
   setplot $home
   alter idn2 acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let z = v(dn2)
   let tp = i(vhgp)
   let tn = i(vhgn)
@@ -172,7 +174,7 @@ while k le count
   alter idn2 acmag = 0
   setplot $home
   alter idp2 acmag = 1
-  ac dec 4 10 100meg
+  ac dec 10 10 100meg
   let z = v(dp2)
   let tp = i(vhgp)
   let tn = i(vhgn)

@@ -7,7 +7,7 @@
 module alpbuf_model(inp, inn, out, vdd, vss, gp);
     inout inp, inn, out, vdd, vss, gp;
     electrical inp, inn, out, vdd, vss, gp;
-    electrical gn, sn, sp, ft, fb, ct, cb, fi, l11, l12, l21, l22;
+    electrical gn, sn, sp, ft, fb, ct, cb, q1, q2, l11, l12, l21, l22;
 
     // input pairs
     parameter real vos  = 0;
@@ -16,8 +16,14 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real itop = 1e-6 from (0:inf);    // slew limit of the top path
     parameter real ibot = 1e-6 from (0:inf);    // slew limit of the bottom path
     parameter real ifold = 1e-6 from (0:inf);   // swing of each folding node's current
-    parameter real taup = 1e-10 from (0:inf);   // input pairs' pole
-    parameter real tauz = 0     from [0:inf);   // input pairs' right-half-plane zero
+    // input pairs' delay (1 + da1 x + da2 x^2)/(1 + db1 x + db2 x^2), x = s t0
+    parameter real t0   = 1e-9  from (0:inf);
+    parameter real da1  = 0;
+    parameter real da2  = 0;
+    parameter real db1  = 1     from (0:inf);
+    parameter real db2  = 1e-3  from (0:inf);
+    parameter real cin  = 0     from [0:inf);   // each input to ground
+    parameter real cid  = 0     from [0:inf);   // between the inputs
 
     // split nodes
     parameter real gsn  = 1e-9 from (0:inf);
@@ -25,11 +31,13 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real ksn  = 0;        // share reaching the folding node
     parameter real bsn  = 0;        // split-node swing per volt of input
     parameter real ccsn = 0     from [0:inf);
+    parameter real kcn  = 0;        // capacitive share reaching the folding node
     parameter real gsp  = 1e-9 from (0:inf);
     parameter real csp  = 0     from [0:inf);
     parameter real ksp  = 0;
     parameter real bsp  = 0;
     parameter real ccsp = 0     from [0:inf);
+    parameter real kcp  = 0;
 
     // folding nodes and cascodes, two cascodes sharing each gate
     parameter real got  = 0     from [0:inf);
@@ -37,6 +45,7 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real taut = 1e-9  from (0:inf);
     parameter real cft  = 0     from [0:inf);
     parameter real ccft = 0     from [0:inf);
+    parameter real cxt  = 0;        // capacitive current of the node reaching the gates
     parameter real atp  = 1;        // top folding-node current reaching gp
     parameter real atn  = 0;        // top folding-node current reaching gn
     parameter real gob  = 0     from [0:inf);
@@ -44,6 +53,7 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real taub = 1e-9  from (0:inf);
     parameter real cfb  = 0     from [0:inf);
     parameter real ccfb = 0     from [0:inf);
+    parameter real cxb  = 0;
     parameter real abp  = 0;
     parameter real abn  = 1;
 
@@ -81,9 +91,16 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     analog begin
         vid = V(inp, inn) + vos;
 
-        // input pairs' delay, (1 - s tauz)/(1 + s taup)
-        I(fi) <+ V(fi) - vid + ddt(taup * V(fi));
-        drive = V(fi) * (1 + tauz / taup) - vid * tauz / taup;
+        // input capacitances, seen through the source resistance
+        I(inp, vss) <+ ddt(cin * V(inp, vss));
+        I(inn, vss) <+ ddt(cin * V(inn, vss));
+        I(inp, inn) <+ ddt(cid * V(inp, inn));
+
+        // input pairs' delay: q1 (1 + db1 x + db2 x^2) = vid and q2 = x q1,
+        // so that x^2 q1 = (vid - q1 - db1 q2)/db2 needs no derivative
+        I(q1) <+ V(q1) - vid + ddt(t0 * (db1 * V(q1) + db2 * V(q2)));
+        I(q2) <+ V(q2) - ddt(t0 * V(q1));
+        drive = V(q1) + da1 * V(q2) + da2 * (vid - V(q1) - db1 * V(q2)) / db2;
 
         // input pairs into the folding nodes, each limited by its tail
         pairt = itop * tanh(gmt * drive / itop);
@@ -96,8 +113,10 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
         I(sp, out) <+ ddt(ccsp * V(sp, out));
 
         // folding nodes
-        I(ft) <+ got * V(ft) + ddt(cft * V(ft)) + gct * (V(ft) - V(ct)) - pairt - ksn * gsn * V(sn);
-        I(fb) <+ gob * V(fb) + ddt(cfb * V(fb)) + gcb * (V(fb) - V(cb)) - pairb - ksp * gsp * V(sp);
+        I(ft) <+ got * V(ft) + ddt(cft * V(ft)) + gct * (V(ft) - V(ct)) - pairt
+                 - ksn * gsn * V(sn) - ddt(kcn * V(sn));
+        I(fb) <+ gob * V(fb) + ddt(cfb * V(fb)) + gcb * (V(fb) - V(cb)) - pairb
+                 - ksp * gsp * V(sp) - ddt(kcp * V(sp));
         I(ft, out) <+ ddt(ccft * V(ft, out));
         I(fb, out) <+ ddt(ccfb * V(fb, out));
 
@@ -117,8 +136,11 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
         I(l12) <+ V(l12) - V(gn) + ddt(tg12 * V(l12));
         I(l21) <+ V(l21) - V(gp) + ddt(tg21 * V(l21));
         I(l22) <+ V(l22) - V(gn) + ddt(tg22 * V(l22));
-        I(gp) <+ g11 * V(l11) + g12 * V(l12) + ddt(c11 * V(gp) + c12 * V(gn)) - atp * top - abp * bottom;
-        I(gn) <+ g21 * V(l21) + g22 * V(l22) + ddt(c21 * V(gp) + c22 * V(gn)) - atn * top - abn * bottom;
+        // the folding nodes' capacitive delivery, cxt and cxb, joins outside the limit
+        I(gp) <+ g11 * V(l11) + g12 * V(l12) + ddt(c11 * V(gp) + c12 * V(gn)) - atp * top - abp * bottom
+                 - ddt(atp * cxt * V(ft) + abp * cxb * V(fb));
+        I(gn) <+ g21 * V(l21) + g22 * V(l22) + ddt(c21 * V(gp) + c22 * V(gn)) - atn * top - abn * bottom
+                 - ddt(atn * cxt * V(ft) + abn * cxb * V(fb));
         I(gp, out) <+ ddt(cgdp * V(gp, out));
         I(gn, out) <+ ddt(cgdn * V(gn, out));
 

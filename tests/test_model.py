@@ -105,3 +105,49 @@ def test_gate_entry_lagging_capacitance_becomes_a_pole():
     assert tau == pytest.approx(1.186e-9, rel=1e-3)
     g, c, tau = model.gate_entry(-1113e-6, 1.95e-12)
     assert tau == pytest.approx(1.752e-9, rel=1e-3)
+
+
+def test_delay_fit_recovers_a_known_second_order():
+    frequency = np.logspace(3, 8, 51)
+    x = 2j * np.pi * frequency * model.T0
+    ratio = (1 - 2.0 * x + 3.0 * x ** 2) / (1 + 5.0 * x + 4.0 * x ** 2)
+    fit = model.fit_delay(ratio, frequency, band=(1e5, 1e8))
+    assert [fit["da1"], fit["da2"], fit["db1"], fit["db2"]] == pytest.approx([-2.0, 3.0, 5.0, 4.0], rel=1e-3)
+    assert np.allclose(model.delay(fit, frequency), ratio, rtol=1e-6)
+
+
+def test_delay_fit_with_no_stable_second_order_falls_back_to_a_pole_and_zero():
+    frequency = np.logspace(3, 8, 51)
+    x = 2j * np.pi * frequency * model.T0
+    # a right-half-plane pole pair: the fit must not keep it
+    ratio = (1 + 1.0 * x) / (1 - 0.5 * x + 9.0 * x ** 2)
+    fit = model.fit_delay(ratio, frequency, band=(1e5, 1e8))
+    assert fit["db1"] > 0 and fit["db2"] > 0
+    assert fit["da1"] - fit["da2"] == pytest.approx(1.0)
+    assert fit["db1"] - fit["db2"] == pytest.approx(1.0)
+
+
+def test_input_fit_recovers_known_capacitances():
+    frequency = np.logspace(5, 8, 31)
+    s = 2j * np.pi * frequency
+    ccm, cid = 7e-12, 2e-12
+    rho = s * cid / (1 / model.SOURCE + s * (cid + ccm))
+    fit = model.fit_input(rho, frequency)
+    assert fit["cin"] == pytest.approx(ccm, rel=1e-6)
+    assert fit["cid"] == pytest.approx(cid, rel=1e-6)
+
+
+def test_input_fit_with_no_swing_fails():
+    frequency = np.logspace(5, 8, 31)
+    with pytest.raises(model.ModelError):
+        model.fit_input(np.zeros_like(frequency, dtype=complex), frequency)
+
+
+def test_source_resistance_of_the_benches():
+    for deck in (model.BLOCKS, model.OPENLOOP, model.MODEL_LOOP):
+        assert model.source_resistance(deck) == model.SOURCE
+
+
+def test_deck_without_source_fails():
+    with pytest.raises(model.ModelError):
+        model.source_resistance(os.path.join(CASES, "top.sp"))
