@@ -112,10 +112,13 @@ The table lists every finding with its present state.
        common mode from block simulations, never from the buffer's UGB, and
        is compared at every openloop common mode with the worst error
        reported. Built as the model bench, with the gate pair gp and gn as two
-       coupled nodes. The worst error is 11 to 29 % a corner and at most 16 %
-       away from the hand-over (model bench of the sign-off run of b33a9a3,
-       note on the model's UGB agreement).
-     - model bench, model_ugb row (pending), model_phase_margin row.
+       coupled nodes, the input capacitances and a second-order delay of the
+       pairs. The worst error is 4.7 to 8.3 % a corner (model bench of
+       `make settling` at 099df7c) and 9.8 % at the crossing corners. The fit
+       bands and weight were chosen by comparing with the transistors' UGB at
+       the five corners, so only the crossing figure is held out (note on the
+       model's UGB agreement).
+     - model bench, model_ugb row, model_phase_margin row.
    * - R10
      - The split nodes carry almost none of the compensation; the split-node
        fault fails nothing.
