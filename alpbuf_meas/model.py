@@ -206,12 +206,6 @@ def held_network(params, frequency, node=None):
     return np.array(result)
 
 
-def held_transfer(params, frequency):
-    """The model's first-stage currents into the held gates gp and gn per
-    volt of input, out held too, without the input delays."""
-    return held_network(params, frequency)
-
-
 def fit_delivery(params, frequency, band, node, measured, weight, name):
     """Capacitive part of what a model node delivers to the gates, fitted so
     that the model's gate currents for a unit injection at that node follow
@@ -252,12 +246,13 @@ def fit_delay(ratio, frequency, band=DELAY_BAND):
     if b1 > 0 and b2 > 0:
         return {"da1": a1, "da2": a2, "db1": b1, "db2": b2}
     omega = 2 * np.pi * frequency[inside] * T0
+    weight = DELAY_WEIGHT(frequency[inside])
     best = None
     zeros = np.concatenate([-np.logspace(-1, 1.5, 61)[::-1], [0.0], np.logspace(-1, 1.5, 61)])
     for pole in np.logspace(-1, 1.5, 101):
         for zero in zeros:
-            error = np.sum((DELAY_WEIGHT(frequency[inside])
-                            * np.abs((1 + 1j * omega * zero) / (1 + 1j * omega * pole) - ratio[inside])) ** 2)
+            error = np.sum((weight * np.abs((1 + 1j * omega * zero) / (1 + 1j * omega * pole)
+                                            - ratio[inside])) ** 2)
             if best is None or error < best[0]:
                 best = (error, pole, zero)
     _, pole, zero = best
@@ -352,12 +347,13 @@ def card(stage, gate, pairs, nodes, capacitance, index):
                                    ("sn2", "sn", "kcn"), ("sp2", "sp", "kcp")):
         measured = (nodes[node][index]["tp"] * weight[:, 0] + nodes[node][index]["tn"] * weight[:, 1])
         params[name] = fit_delivery(params, frequency, band, model_node, measured, weight, name)
+
     # tail currents of the pairs, the slew limits
     params["itop"] = max(abs(float(s["in"][low].real)), 1e-7)
     params["ibot"] = max(abs(float(s["ip"][low].real)), 1e-7)
     # The folding nodes pass the capacitors' current within the pairs' tails.
     params["ifold"] = params["itop"] + params["ibot"]
-    model_held = (held_transfer(params, frequency) * weight).sum(axis=1)
+    model_held = (held_network(params, frequency) * weight).sum(axis=1)
     params.update(fit_delay((p["tp"] * weight[:, 0] + p["tn"] * weight[:, 1]) / model_held, frequency))
     params["t0"] = T0
     params.update(fit_input(p["rho"], frequency))
