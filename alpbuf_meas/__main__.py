@@ -26,6 +26,16 @@ def openloop(folder):
             printed_gain = True
         print(f"ugb_mhz = {unity / 1e6:.4f}")
         print(f"pm_deg = {margin:.3f}")
+        stop = figures.gain_margin(data["frequency"][rows], gain[rows], unity)
+        if stop.reached:
+            print(f"# cm {cm:.3f} V: gain margin {stop.margin_db:.2f} dB at {stop.frequency / 1e6:.2f} MHz, "
+                  f"peak {stop.peak_db:.2f} dB above {2 * unity / 1e6:.2f} MHz")
+        else:
+            print(f"# cm {cm:.3f} V: phase never reaches -180 deg above the UGB; gain margin taken at the "
+                  f"last frequency, {stop.frequency / 1e6:.0f} MHz: {stop.margin_db:.2f} dB, "
+                  f"peak {stop.peak_db:.2f} dB above {2 * unity / 1e6:.2f} MHz")
+        print(f"gain_margin_db = {stop.margin_db:.3f}")
+        print(f"peak_db = {stop.peak_db:.3f}")
         pair = figures.pole_pair(data["frequency"][rows], gain[rows], gate[rows], unity)
         print(f"# cm {cm:.3f} V: pair {pair.frequency / 1e6:.2f} MHz ({pair.frequency / unity:.2f} x ugb), "
               f"damping {pair.damping:.3f}, {pair.order} poles within {100 * pair.error:.2f}% "

@@ -59,6 +59,56 @@ def loop_figures(frequency, gain):
     return 20 * np.log10(magnitude[0]), unity, 180 + phase_unity
 
 
+GainMargin = namedtuple("GainMargin", "margin_db frequency reached peak_db")
+
+
+def gain_margin(frequency, gain, unity):
+    """Gain margin and the highest loop gain above twice the unity-gain
+    frequency.
+
+    The margin is the least of -20 log10 abs(T) at the frequencies above the
+    first 0 dB crossing (unity, in Hz) where the phase of T crosses -180 deg
+    modulo 360; it is negative where abs(T) exceeds 1 there. A sweep whose
+    phase never gets there gives the margin at its last frequency, with
+    reached False. peak_db is the highest loop gain above 2 x unity, in dB.
+    Both are interpolated on log frequency and log magnitude.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise FigureError("frequency points must rise")
+    if not frequency[0] < unity < frequency[-1]:
+        raise FigureError(f"unity-gain frequency {unity:g} Hz is outside the sweep")
+    if frequency[-1] <= 2 * unity:
+        raise FigureError(f"sweep ends at {frequency[-1]:g} Hz, below twice the unity-gain frequency")
+
+    log_f = np.log10(frequency)
+    log_m = np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # turns of -180 deg below zero: the phase crosses -180 + 360 j where this changes
+    turn = np.floor((phase + 180) / 360)
+    margins = []
+    for k in np.nonzero(np.diff(turn) != 0)[0]:
+        lo, hi = sorted(turn[k:k + 2])
+        for j in np.arange(lo + 1, hi + 1):
+            share = (360 * j - 180 - phase[k]) / (phase[k + 1] - phase[k])
+            at = log_f[k] + share * (log_f[k + 1] - log_f[k])
+            if 10 ** at > unity:
+                magnitude = log_m[k] + share * (log_m[k + 1] - log_m[k])
+                margins.append((-20 * magnitude, 10 ** at))
+    if margins:
+        margin_db, at = min(margins)
+        reached = True
+    else:
+        margin_db, at, reached = -20 * log_m[-1], frequency[-1], False
+
+    above = frequency > 2 * unity
+    edge = log_m[~above][-1] + (np.log10(2 * unity) - log_f[~above][-1]) * (
+        (log_m[above][0] - log_m[~above][-1]) / (log_f[above][0] - log_f[~above][-1]))
+    peak_db = 20 * max(edge, log_m[above].max())
+    return GainMargin(margin_db, at, reached, peak_db)
+
+
 # ==============================================================================
 # Pole pair above the unity-gain frequency
 # ==============================================================================

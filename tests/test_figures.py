@@ -235,3 +235,80 @@ def test_loop_gain_is_minus_out_over_inn():
     data = {"out_re": np.array([2.0]), "out_im": np.array([0.0]),
             "inn_re": np.array([0.0]), "inn_im": np.array([-1.0])}
     assert figures.loop_gain(data)[0] == pytest.approx(-2j)
+
+
+# ==============================================================================
+# Gain margin
+# ==============================================================================
+
+FINE = np.logspace(0, 9, 1801)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # 2 / (1 + s/p)^3: the phase is -180 deg where f = p tan 60 deg, and there
+    # abs(T) = 2 / (1 + 3)^(3/2) = 1/4, a margin of 20 log10 4 = 12.04 dB
+    gain = 2 / (1 + 1j * FINE / 10e6) ** 3
+    _, unity, _ = figures.loop_figures(FINE, gain)
+    assert unity == pytest.approx(10e6 * np.sqrt(2 ** (2 / 3) - 1), rel=0.005)
+    stop = figures.gain_margin(FINE, gain, unity)
+    assert stop.reached
+    assert stop.margin_db == pytest.approx(20 * np.log10(4), abs=0.02)
+    assert stop.frequency == pytest.approx(10e6 * np.sqrt(3), rel=0.005)
+    # abs(T) falls all the way, so its highest value above 2 x unity is at 2 x unity
+    assert stop.peak_db == pytest.approx(20 * np.log10(2 / (1 + (2 * unity / 10e6) ** 2) ** 1.5), abs=0.02)
+
+
+def _resonant(damping):
+    # a dominant pole at 1 kHz and a pair at 50 MHz: at 50 MHz the phase is
+    # -180 deg and abs(T) = 1e4 x 1e3 / 50e6 / (2 damping)
+    s = 1j * FINE / 50e6
+    return 1e4 / (1 + 1j * FINE / 1e3) / (1 + 2 * damping * s + s ** 2)
+
+
+def test_loop_that_comes_back_above_unity_has_a_negative_margin():
+    gain = _resonant(0.05)
+    _, unity, margin = figures.loop_figures(FINE, gain)
+    assert unity == pytest.approx(10e6, rel=0.05)
+    assert margin > 80
+    stop = figures.gain_margin(FINE, gain, unity)
+    assert stop.margin_db == pytest.approx(-20 * np.log10(2), abs=0.05)
+    assert stop.frequency == pytest.approx(50e6, rel=0.005)
+    assert stop.peak_db > 6
+
+
+def _two_crossings(first, second):
+    # built on log frequency, so that interpolation is exact: abs(T) falls
+    # through 1 at 10 MHz, is first from 30 to 50 MHz and second from 120 to
+    # 200 MHz; the phase falls to -90 deg by 1 kHz, to -270 deg at 80 MHz and
+    # comes back to -90 deg at 320 MHz, so it crosses -180 deg at 40 and 160 MHz
+    log_f = np.log10(FINE)
+    points = np.log10([1, 10e6, 30e6, 50e6, 120e6, 200e6, 1e9])
+    magnitude = 10 ** np.interp(log_f, points, np.log10([1e7, 1, first, first, second, second, 1e-3]))
+    phase = np.interp(log_f, np.log10([1, 1e3, 20e6, 80e6, 320e6, 1e9]), [0, -90, -90, -270, -90, -90])
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second, worst, at", [(0.25, 0.5, 6.0206, 160e6), (0.5, 0.25, 6.0206, 40e6),
+                                                      (0.5, 2.0, -6.0206, 160e6)])
+def test_gain_margin_takes_the_least_of_two_crossings_either_way(first, second, worst, at):
+    gain = _two_crossings(first, second)
+    _, unity, _ = figures.loop_figures(FINE, gain)
+    stop = figures.gain_margin(FINE, gain, unity)
+    assert stop.margin_db == pytest.approx(worst, abs=1e-3)
+    assert stop.frequency == pytest.approx(at, rel=1e-3)
+
+
+def test_loop_whose_phase_never_reaches_minus_180_gives_the_last_frequency():
+    gain = 1e4 / (1 + 1j * FINE / 1e3)
+    _, unity, _ = figures.loop_figures(FINE, gain)
+    stop = figures.gain_margin(FINE, gain, unity)
+    assert not stop.reached
+    assert stop.frequency == FINE[-1]
+    assert stop.margin_db == pytest.approx(40, abs=0.01)
+
+
+def test_sweep_that_stops_below_twice_the_unity_gain_frequency_fails():
+    gain = 1e4 / (1 + 1j * FINE / 1e3)
+    short = FINE < 15e6
+    with pytest.raises(figures.FigureError):
+        figures.gain_margin(FINE[short], gain[short], 10e6)

@@ -170,3 +170,44 @@ def test_openloop_command_with_a_garbled_gate_fails(tmp_path):
     lines[200] = " ".join(fields)
     (tmp_path / "openloop.dat").write_text("\n".join(lines) + "\n")
     assert main(["alpbuf_meas", "openloop", str(tmp_path)]) == 1
+
+
+# ==============================================================================
+# Gain margin of the openloop command
+# ==============================================================================
+
+# 1e4 / (1 + s/w1) with a pair at fn and damping z: at fn the phase is
+# -180 deg and abs(T) = 1e4 x 1 kHz / fn / (2 z)
+MARGIN_40 = -20 * np.log10(1e7 / 40e6 / 0.6)
+MARGIN_60 = -20 * np.log10(1e7 / 60e6 / 1.2)
+
+
+@pytest.mark.parametrize("blocks, margins", [
+    ([(0.9, [(40e6, 0.3)]), (0.1, [(60e6, 0.6)])], [MARGIN_40, MARGIN_60]),
+    ([(0.9, [(60e6, 0.6)]), (0.1, [(40e6, 0.3)])], [MARGIN_60, MARGIN_40])])
+def test_openloop_command_prints_each_common_modes_gain_margin(tmp_path, capsys, blocks, margins):
+    _openloop_file(tmp_path / "openloop.dat", blocks)
+    assert main(["alpbuf_meas", "openloop", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert _printed(printed, "gain_margin_db") == [pytest.approx(margin, abs=0.05) for margin in margins]
+    assert len(_printed(printed, "peak_db")) == 2
+
+
+def test_openloop_command_with_a_sweep_cut_below_twice_the_ugb_fails(tmp_path, capsys):
+    _openloop_file(tmp_path / "openloop.dat", [(0.9, [(40e6, 0.3)])])
+    lines = (tmp_path / "openloop.dat").read_text().splitlines()
+    # 40 points a decade from 1 Hz: line 290 is near 15 MHz, above the 10 MHz crossing
+    (tmp_path / "openloop.dat").write_text("\n".join(lines[:290]) + "\n")
+    assert main(["alpbuf_meas", "openloop", str(tmp_path)]) == 1
+    assert "twice the unity-gain frequency" in capsys.readouterr().err
+
+
+def test_openloop_command_with_a_garbled_loop_fails(tmp_path, capsys):
+    _openloop_file(tmp_path / "openloop.dat", [(0.9, [(40e6, 0.3)])])
+    lines = (tmp_path / "openloop.dat").read_text().splitlines()
+    fields = lines[320].split()
+    fields[NAMES.index("out_re")] = "-3.1e+0?"
+    lines[320] = " ".join(fields)
+    (tmp_path / "openloop.dat").write_text("\n".join(lines) + "\n")
+    assert main(["alpbuf_meas", "openloop", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
