@@ -152,25 +152,42 @@ def read_blocks(path):
 # Block parameters
 # ==============================================================================
 
-def fit_folding(frequency, admittance):
-    """go + gc (1 + s tau)/(1 + 2 s tau) + s c, the folding node with two
-    cascodes sharing one gate, fitted over tau on a log grid."""
-    omega = 2 * np.pi * frequency
+def _fit_on_grid(omega, admittance, column, taus):
+    """Least squares of g1 + g2 column(s tau) + s c at each tau of a grid;
+    returns the best tau and (g1, g2, c)."""
     weight = 1 / np.abs(admittance)
+    target = np.concatenate([admittance.real * weight, admittance.imag * weight])
     best = None
-    for tau in np.logspace(-10, -6, 161):
-        basis = np.column_stack([np.ones_like(omega), (1 + 1j * omega * tau) / (1 + 2j * omega * tau),
-                                 1j * omega])
+    for tau in taus:
+        basis = np.column_stack([np.ones_like(omega), column(1j * omega * tau), 1j * omega])
         matrix = np.vstack([basis.real * weight[:, None], basis.imag * weight[:, None]])
-        target = np.concatenate([admittance.real * weight, admittance.imag * weight])
         solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
         error = np.sum((matrix @ solution - target) ** 2)
         if best is None or error < best[0]:
             best = (error, tau, solution)
-    _, tau, (go, gc, capacitance) = best
-    if gc <= 0:
-        raise ModelError("folding-node fit gave no cascode conductance")
-    return max(go, 0.0), gc, tau, capacitance
+    return best[1], best[2]
+
+
+def fit_folding(frequency, admittance):
+    """The folding node's admittance. Two cascodes sharing one gate give
+    go + gc (1 + s tau)/(1 + 2 s tau) + s c, which falls to no less than half
+    its low-frequency conductance. A regulated cascode, whose amplifier of
+    gain a and pole 1/tau drives the gate, falls by 1 + a:
+    gc (1 + a/(1 + s tau)) + s c, and is fitted where the first form would
+    need a negative go. Returns go, gc, tau, c, k (1 shared, 0 regulated)
+    and a."""
+    omega = 2 * np.pi * frequency
+    tau, (go, gc, capacitance) = _fit_on_grid(omega, admittance, lambda x: (1 + x) / (1 + 2 * x),
+                                              np.logspace(-10, -6, 161))
+    if go >= 0:
+        if gc <= 0:
+            raise ModelError("folding-node fit gave no cascode conductance")
+        return go, gc, tau, capacitance, 1.0, 0.0
+    tau, (gc, regulated, capacitance) = _fit_on_grid(omega, admittance, lambda x: 1 / (1 + x),
+                                                     np.logspace(-10, -5, 201))
+    if gc <= 0 or regulated < 0:
+        raise ModelError("folding-node fit gave no regulated cascode conductance")
+    return 0.0, gc, tau, capacitance, 0.0, regulated / gc
 
 
 def held_network(params, frequency, node=None):
@@ -193,8 +210,9 @@ def held_network(params, frequency, node=None):
             m[row, row] = params[f"go{p}"] + s * (params[f"cf{p}"] + params[f"ccf{p}"]) + gc
             m[row, gate] = -gc
             m[row, split] = -(params[f"ks{k}"] * params[f"gs{k}"] + s * params.get(f"kc{k}", 0.0))
-            m[gate, gate] = 1 + 2 * s * params[f"tau{p}"]
-            m[gate, row] = -s * params[f"tau{p}"]
+            k = params.get(f"k{p}", 1.0)
+            m[gate, gate] = 1 + (1 + k) * s * params[f"tau{p}"]
+            m[gate, row] = params.get(f"a{p}", 0.0) - k * s * params[f"tau{p}"]
         if node is None:
             b[2], b[3] = params["gmt"], params["gmb"]
         else:
@@ -306,8 +324,9 @@ def card(stage, gate, pairs, nodes, capacitance, index):
     # folding nodes, and the share of each one's current at each gate
     for node, prefix in (("dn2", "t"), ("dp2", "b")):
         data = nodes[node][index]
-        go, gc, tau, total = fit_folding(frequency[fit], 1 / data["z"][fit])
+        go, gc, tau, total, share, gain = fit_folding(frequency[fit], 1 / data["z"][fit])
         params.update({f"go{prefix}": go, f"gc{prefix}": gc, f"tau{prefix}": tau,
+                       f"k{prefix}": share, f"a{prefix}": gain,
                        f"cf{prefix}": max(total - ccap[node], 0.0), f"ccf{prefix}": ccap[node],
                        f"a{prefix}p": data["tp"][low].real, f"a{prefix}n": data["tn"][low].real})
 

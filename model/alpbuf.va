@@ -43,6 +43,8 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real got  = 0     from [0:inf);
     parameter real gct  = 1e-3  from (0:inf);
     parameter real taut = 1e-9  from (0:inf);
+    parameter real kt   = 1     from [0:1];     // 1 where two cascodes share the gate, 0 where an amplifier drives it
+    parameter real at   = 0     from [0:inf);   // gain of the amplifier driving the gate
     parameter real cft  = 0     from [0:inf);
     parameter real ccft = 0     from [0:inf);
     parameter real cxt  = 0;        // capacitive current of the node reaching the gates
@@ -51,6 +53,8 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
     parameter real gob  = 0     from [0:inf);
     parameter real gcb  = 1e-3  from (0:inf);
     parameter real taub = 1e-9  from (0:inf);
+    parameter real kb   = 1     from [0:1];
+    parameter real ab   = 0     from [0:inf);
     parameter real cfb  = 0     from [0:inf);
     parameter real ccfb = 0     from [0:inf);
     parameter real cxb  = 0;
@@ -120,11 +124,13 @@ module alpbuf_model(inp, inn, out, vdd, vss, gp);
         I(ft, out) <+ ddt(ccft * V(ft, out));
         I(fb, out) <+ ddt(ccfb * V(fb, out));
 
-        // cascode gates, each shared by two cascodes
-        // A normalised state, not a circuit node: unit conductance to the bias,
-        // and the gate time constant from both cascodes' gate capacitance.
-        I(ct) <+ V(ct) + ddt(taut * (2 * V(ct) - V(ft)));
-        I(cb) <+ V(cb) + ddt(taub * (2 * V(cb) - V(fb)));
+        // cascode gates
+        // A normalised state, not a circuit node: unit conductance to the bias.
+        // A gate shared by two cascodes (k = 1) follows its folding node through
+        // both cascodes' gate capacitance; a gate driven by a regulating
+        // amplifier (k = 0) moves against it by the gain a, with its pole 1/tau.
+        I(ct) <+ V(ct) + at * V(ft) + ddt(taut * ((1 + kt) * V(ct) - kt * V(ft)));
+        I(cb) <+ V(cb) + ab * V(fb) + ddt(taub * ((1 + kb) * V(cb) - kb * V(fb)));
 
         // output gates
         // every conductive current leaving a folding node reaches the gates,

@@ -49,6 +49,21 @@ def test_folding_fit_recovers_known_node():
     assert fit[1] == pytest.approx(gc, rel=0.03)
     assert fit[2] == pytest.approx(tau, rel=0.1)
     assert fit[3] == pytest.approx(capacitance, rel=0.05)
+    assert fit[4:] == (1.0, 0.0)
+
+
+def test_folding_fit_recovers_regulated_cascode():
+    frequency = np.logspace(3, 8, 11)
+    s = 2j * np.pi * frequency
+    gc, gain, tau, capacitance = 1e-3, 30.0, 20e-9, 2e-12
+    admittance = gc * (1 + gain / (1 + s * tau)) + s * capacitance
+    fit = model.fit_folding(frequency, admittance)
+    assert fit[0] == 0.0
+    assert fit[1] == pytest.approx(gc, rel=0.05)
+    assert fit[2] == pytest.approx(tau, rel=0.1)
+    assert fit[3] == pytest.approx(capacitance, rel=0.05)
+    assert fit[4] == 0.0
+    assert fit[5] == pytest.approx(gain, rel=0.05)
 
 
 def test_settle_time_of_a_known_exponential():
