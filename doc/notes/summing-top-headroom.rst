@@ -84,3 +84,68 @@ the gm bench measures current into folding nodes whose swing then changes
 present 10.95 % at ff_hot holds only because XM8 runs at the edge of triode.
 The best figures are 72.9 dB as designed and about 77 dB with any pcas
 generator at today's sizes.
+
+Regulated top cascodes
+----------------------
+
+The top cascodes XM7 and XM8 were then made regulated cascodes, each with an
+auxiliary amplifier that holds its folding node at a fixed drop under vdd: a
+pfet_01v8 common-gate input with its source on the folding node and its gate
+on an hvt reference diode, an NMOS mirror and a pbias load. Five attempts were
+made. None was kept, so the circuit is unchanged.
+
+The table gives each attempt's worst figures over the corners run.
+
+========================== ========== ========= =========== ================================
+Attempt                    ff_hot     Worst PM  Noise at    Rows broken
+                           gain (dB)  (deg)     1 kHz
+                                                (nV/rtHz)
+========================== ========== ========= =========== ================================
+1. Regulation crossing     92.4       49.4      not run     phase margin (ff_hot, 0.1 V)
+   near 9.6 MHz
+2. Regulation crossing     not run    not run   not run     unstable at ss_cold, where the
+   40 to 48 MHz                                             local loop meets the pole pair
+3. Slow regulation, gates  92.6       60.2      54.6 to     noise (80.3 at ff_cold), gm
+   fed through 200 kOhm                         80.3        deviation 10.6 to 28.7 %
+   with 2 pF to pcas
+4. As 3, mirrors degen-    92.5       59.9      38.2 to     gm deviation 11.2 to 28.4 %
+   erated by 500 kOhm,                          45.1
+   4/8 um loads
+5. As 4, NMOS tail mirror  91.2       61.3      not run     gm deviation 16.6 % at ff_hot,
+   3/3 units, 20/4 um lvt                                   a one-point dip at ss_hot
+   bypass diode
+========================== ========== ========= =========== ================================
+
+As designed, the worst phase margin is 58.2 deg and the noise 36.6 to
+44.6 nV/rtHz.
+
+Attempt 3 met the gain row at every corner (92.6 to 117.5 dB), with follow,
+stability and startup met and the phase margin 2 degrees better than as
+designed. Two rows broke. The amplifiers' flicker noise reaches the folding
+node inside the regulation bandwidth and is converted to current by the top
+mirror's output conductance (XM6 runs 0.15 V under vdd, near its VDSAT), so
+the NMOS mirrors of the amplifiers alone added 23 nV/rtHz each at tt.
+Degenerating the mirrors and lengthening the loads (attempt 4) brought the
+noise back to within 5 nV/rtHz of the design at every corner. The gm
+deviation does not come back. With the folding nodes held, the gm bench sees
+the NMOS pair's transconductance with its drains fixed, 7 to 15 % above what
+it saw before, and the clamp mirror's shaping no longer fits. Re-shaping the
+NMOS tail mirror (attempt 5) flattens the two ranges to within 8 % of each
+other at every corner (gm deviation 6.6 to 8.8 % at tt, ss_cold and ff_cold),
+but at ff_hot the PMOS pair's gm at 0.1 V falls to 0.44 mS against 0.53 mS at
+mid-supply, because the bottom folding node now swings further when the top
+is held, and the PMOS pair is near triode there.
+
+The analysis left for the gain row: a regulated top holds the gain at
+every corner, and the noise can be held by degenerated amplifier mirrors.
+What remains is the bottom folding node. Regulating the bottom cascodes XM11
+and XM12 the same way would hold dp2 as well, so that both pairs' gm is seen
+with fixed drains, and the clamp mirror can then be shaped once for it. The
+best figure stays 72.9 dB at ff_hot as designed, and 92.6 dB with regulated
+top cascodes that break the gm row.
+
+Attempts 1 and 3 come from `signoff sim signoff/alpbuf.toml` at the corners
+named, with the extracted input stage. Attempts 2, 4 and 5 come from ngspice
+runs of the decks that signoff wrote for those runs, with the summing block
+(and, for attempt 5, the input-stage schematic from circuits/gen_input.py)
+swapped in, made while designing.
