@@ -23,7 +23,7 @@ XMN2G  pbias nb1   rs    vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=2
 XMN2H  pbias nb1   rs    vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of eight
 
 * Core resistor
-XR1    rs    vss   vss sky130_fd_pr__res_high_po w=0.35 l=13.85 $ about 14 kOhm, sets I_U = 5.0 uA at tt
+XR1    rs    vss   vss sky130_fd_pr__res_generic_nd w=0.5 l=55.5 $ about 12.9 kOhm, sets I_U = 6.1 uA at tt; n+ diffusion, so I_U rises with temperature and holds the input Gm
 
 *------------------------------------------------------------------------------
 * Start-up
@@ -52,12 +52,12 @@ XMG4   yg    nbias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 *------------------------------------------------------------------------------
 XMG5   ncas  pbias vdd   vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_U / 2
 XMG6   ncas  ncas  zn    vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2x the unit density, trims the PTAT slope
-XR2    zn    vss   vss sky130_fd_pr__res_high_po w=0.35 l=63 $ sets the ncas unit source near 0.25 V
+XR2    zn    vss   vss sky130_fd_pr__res_generic_nd w=0.5 l=237.5 $ sets the ncas unit source near 0.25 V
 
 *------------------------------------------------------------------------------
 * pcas generator
 *------------------------------------------------------------------------------
-XR3    vdd   zp    vss sky130_fd_pr__res_high_po w=0.35 l=61.6 $ PTAT drop of 0.7 x 0.25 V under VDD: the top folding cascodes keep their headroom at ff and 125 C
+XR3    vdd   zp    vss sky130_fd_pr__res_generic_nd w=0.5 l=205 $ 0.10 V at -40 C to 0.19 V at 125 C; a larger drop lowers the top folding nodes and the NMOS pair's gm near VDD - 0.1 V
 XMG7   pcas  pcas  zp    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5x the unit density, trims the PTAT slope
 XMG8   pcas  nb1   vss   vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_U / 2 from nb1, because an nbias sink locks with nbias
 
