@@ -52,8 +52,9 @@ The table lists every finding with its present state.
      - Input devices at IC 0.06 or less (NMOS) and deep weak inversion
        (PMOS). The PMOS pair gets about 1.4 times the NMOS current for its
        poorer subthreshold slope, with a bypass share on the clamp mirror
-       that falls with temperature. Deviation 8.7 to 12.4 %, worst at tt;
-       the row is met, the 8 % stretch is not.
+       that falls with temperature and stays nearly level over the
+       hand-over. Deviation 6.1 to 7.9 %, worst at tt, so the 8 % stretch
+       is met too (note on the input Gm spread).
      - gm_flatness row at every corner.
    * - R4
      - The 1.71 mV random-offset budget fails a 30-sample 3-sigma estimate
@@ -72,8 +73,10 @@ The table lists every finding with its present state.
    * - R6
      - The UGB budget left out the resistor's temperature coefficient.
      - Serious
-     - Bias gm follows ln(K)/R with res_high_po; openloop sweeps every
-       common mode in 0.1 V steps at every corner.
+     - Core resistor in n+ diffusion, whose temperature coefficient makes
+       the bias current rise with temperature; gm at mid-supply spreads
+       1.07 over the corners (note on the input Gm spread). openloop sweeps
+       every common mode in 0.1 V steps at every corner.
      - ugb row at every corner (pending).
    * - R7
      - Gain at 125 C falls to about 79 dB.
@@ -154,7 +157,9 @@ The table lists every finding with its present state.
    * - R14
      - The vabp stack leaves 0.11 V across its current source at ss_cold.
      - Moderate
-     - XMA, XMA1 and XP2 four times wider; 160 mV at ss_cold.
+     - XMA, XMA1 and XP2 four times wider; 160 mV at ss_cold. The n+
+       diffusion core resistor raised the cold bias current, which leaves
+       125 mV there, under the 150 mV budget (note on the input Gm spread).
      - power bench stack_p_mv and stack_n_mv (ss_cold run recorded in the note
        on the stack headroom).
    * - R15
