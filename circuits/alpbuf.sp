@@ -11,10 +11,10 @@ xsum  dn1 dn2 dp1 dp2 gp gn vabp vabn vdd vss pbias nbias pcas ncas alpbuf_summi
 xout  gp gn out vabp vabn vdd vss pbias nbias alpbuf_output
 
 * compensation, bottom plates toward out
-XCsn sn2  out  sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ NMOS split node, 3.9 pF; a share of 0.58 gives a quarter of the compensation
+XCsn sn2  out  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ NMOS split node, 2 pF; acts only in the NMOS pair's range
 XCsp sp2  out  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ PMOS split node, 0.5 pF, within the well's substrate budget
-XCfp dn2  out  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ top folding node, 0.6 pF; the input current enters here too
-XCfn dp2  out  sky130_fd_pr__cap_mim_m3_1 w=51.8 l=51.8 $ bottom folding node, 5.4 pF, carries most of the compensation
+XCfp dn2  out  sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ top folding node, 3 pF; the NMOS pair's current enters here
+XCfn dp2  out  sky130_fd_pr__cap_mim_m3_1 w=52.4 l=52.4 $ bottom folding node, 5.5 pF, the larger share so the NMOS range keeps its lead
 
 * wire loads
 cwire_out  out  vss 60f
