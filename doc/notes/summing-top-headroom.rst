@@ -136,16 +136,47 @@ but at ff_hot the PMOS pair's gm at 0.1 V falls to 0.44 mS against 0.53 mS at
 mid-supply, because the bottom folding node now swings further when the top
 is held, and the PMOS pair is near triode there.
 
-The analysis left for the gain row: a regulated top holds the gain at
-every corner, and the noise can be held by degenerated amplifier mirrors.
-What remains is the bottom folding node. Regulating the bottom cascodes XM11
-and XM12 the same way would hold dp2 as well, so that both pairs' gm is seen
-with fixed drains, and the clamp mirror can then be shaped once for it. The
-best figure stays 72.9 dB at ff_hot as designed, and 92.6 dB with regulated
-top cascodes that break the gm row.
+Two more attempts followed the other changes of the same design pass (the
+bias resistors in n+ diffusion, the clamp-mirror bypass, and the bleed sources
+with the shared compensation, which together take the gain margin to 10 dB
+and cost about 10 dB of gain at every corner, 64.8 dB at ff_hot).
+
+6. Both folding stages regulated, with amplifiers of the same kind on the
+   bottom cascodes XM11 and XM12 (NMOS common-gate inputs on ncas, lvt PMOS
+   mirrors). The gm deviation came back to 6.8 to 11.1 % with the input
+   stage as it stood, because both pairs are then seen with fixed drains,
+   but the worst gain margin per corner fell from 4.1 to 5.5 dB to 3.4 to
+   4.7 dB and the phase margin to 52.8 deg at ff_cold. Without 5 MOhm ties
+   from the amplifier outputs to pcas and ncas the operating point
+   converged to a dead state at some input levels, and with them the gm
+   bench at ff_cold did not converge at all (scratch runs on the design of
+   attempt 3, ideal tie resistors).
+7. Top regulation alone on the merged design, with the reference re-sized
+   (XQR 1.75/2 um, inputs 4/4 um) so that XM6, XM8 and the bleed sources all
+   keep some VDS above VDSAT at every corner. Gain 92.7 to 102 dB at tt, ss_cold
+   and ff_cold but 79.7 dB at ss_hot and 77.3 dB at ff_hot, where the bottom
+   sinks now sit at the edge of triode (VDS 5 to 10 mV above VDSAT), the gain
+   margin 9.48 dB at tt (1.7 V, the NMOS range lost about 1.1 dB), and the
+   operating point of the gm bench converged to a dead state at one input
+   level at ss_cold. Larger coupling to pcas (8 pF) did not restore the
+   margin.
+
+The analysis left for the gain row: a regulated top holds the gain where
+the top is the limit, and the noise can be held by degenerated amplifier
+mirrors. Once the bleed sources raise the cascode and sink currents, the
+headroom at ff_hot is gone on both sides: 0.40 V of output PMOS VSG must hold
+the top mirror, the bleed source and the top cascode, and the bottom sinks sit
+at the edge of triode. The row needs either less current in the folding
+stage at 125 C, which costs the gain margin, or an output PMOS with more VSG,
+which the class-AB stack cannot take at 1.62 V and -40 C. The regulated
+cascodes also make the DC operating point hard for ngspice to find, so a
+design that keeps them needs a defined start-up path for the amplifiers. The
+best figures are 72.9 dB at ff_hot before this design pass, 92.6 dB with
+regulated top cascodes that break the gm row (attempt 3), and 64.8 dB as now
+designed.
 
 Attempts 1 and 3 come from `signoff sim signoff/alpbuf.toml` at the corners
-named, with the extracted input stage. Attempts 2, 4 and 5 come from ngspice
+named, with the extracted input stage. Attempts 2 and 4 to 7 come from ngspice
 runs of the decks that signoff wrote for those runs, with the summing block
 (and, for attempt 5, the input-stage schematic from circuits/gen_input.py)
 swapped in, made while designing.
