@@ -15,15 +15,15 @@ XMA1 nfl  vabp gmir vdd  sky130_fd_pr__pfet_01v8_lvt w=268 l=0.5 ad=77.72 as=77.
 XMB1 gmir vabn nfl  vss  sky130_fd_pr__nfet_01v8_lvt w=53.4 l=0.5 ad=15.486 as=15.486 pd=107.38 ps=107.38 $ same size as the control's NMOS
 
 * bottom sources, degenerated and cascoded
-XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 1.5 uA/um, lifts the folding node above the degeneration
+XM11 nfl  ncas dp1  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 1.7 uA/um at tt, lifts the folding node above the degeneration
 XM12 gn   ncas dp2  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matches XM11; short for the damping of the bottom compensation loop
-XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=272 l=4 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ 82 uA, the former 48 uA plus the bleed; L = 4 for flicker noise
+XM9  dp1  nsink sn9  vss sky130_fd_pr__nfet_01v8 w=272 l=4 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ 95 uA at tt, the former sink current plus the bleed; L = 4 for flicker noise
 XM10 dp2  nsink sn10 vss sky130_fd_pr__nfet_01v8 w=272 l=4 ad=78.88 as=78.88 pd=544.58 ps=544.58 $ matches XM9
 XRS9  sn9  vss vss sky130_fd_pr__res_high_po w=5.64 l=25.7 $ about 1.6 kOhm, gm R near 4; 145 um2 because their mismatch sets most of the offset spread
 XRS10 sn10 vss vss sky130_fd_pr__res_high_po w=5.64 l=25.7 $ matches XRS9
 
 * sink reference fed by one pbias unit, each sink 17 times its size
-XMRP nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pbias unit, 5 uA
+XMRP nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ pbias unit, 6 uA at tt
 XMRN nsink nsink snr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ reference unit of the sinks
 XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ about 17 times XRS9
 
@@ -33,13 +33,13 @@ XRSR snr  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ ab
 * It returns through the floating sources and the bottom cascodes, so XM9 and
 * XM10 carry it too. Only about 0.1 V is left above dn1 and dn2 at 1.62 V and
 * -40 C, so the bleed devices are wide and lightly degenerated.
-XM13 dn1  pbleed sb13 vdd sky130_fd_pr__pfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 39 uA, 8 bleed units; 640 um2 for offset
+XM13 dn1  pbleed sb13 vdd sky130_fd_pr__pfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 45 uA at tt, 8 bleed units; 640 um2 for offset
 XM14 dn2  pbleed sb14 vdd sky130_fd_pr__pfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ matches XM13
 XRS13 vdd sb13 vss sky130_fd_pr__res_high_po w=5.64 l=23.4 $ about 1.5 kOhm, 55 mV, gm R near 2; wide for matching
 XRS14 vdd sb14 vss sky130_fd_pr__res_high_po w=5.64 l=23.4 $ matches XRS13
 
 * bleed reference, one sink unit through a degenerated PMOS unit
-XMRQ pbleed nsink snq vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ copy of XMRN, 5 uA
+XMRQ pbleed nsink snq vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ copy of XMRN, 6 uA at tt
 XRSQ snq  vss vss sky130_fd_pr__res_high_po w=1.41 l=105                    $ matches XRSR
 XMRB pbleed pbleed sbr vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58     $ bleed unit, an eighth of XM13
 XRSB vdd  sbr vss sky130_fd_pr__res_high_po w=1.41 l=45                     $ about eight times XRS13
