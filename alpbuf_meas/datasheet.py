@@ -954,8 +954,10 @@ def _original(data, by_name):
               "floating. The PMOS split node is a p+ diffusion in the forward-biased well, so a "
               "capacitor that drives it above the well while the PMOS pair is off sends its "
               "current into the substrate through the parasitic PNP. The NMOS split node still "
-              "carries a quarter to a third of the effective compensation over the NMOS pair's "
-              "range, which is most of the input range (alpbuf architecture, section 1 Design). "
+              "carries about an eighth of the effective compensation over the NMOS pair's range, "
+              "and the top folding node, where that pair's current enters, about a third, so that "
+              "the gain margin holds there as well as over the PMOS pair's range (alpbuf "
+              "architecture, section 1 Design). "
               "The capacitors of the top cell are listed below, at the kit's typical MIM density.", ""]
     lines += _table(["Capacitor", "Node", "Role", "Size (um)", "Capacitance (pF)"],
                     [[capacitor["instance"], capacitor["node"], capacitor["label"],

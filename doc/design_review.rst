@@ -7,7 +7,9 @@ alpbuf design review
 
 The plan was reviewed against the specification before design work, by
 reading and hand calculation, and a second set of cases was raised later on
-the plan and the specification. Each finding below keeps its failing case,
+the plan and the specification. Findings R22 to R28 came from a review of the
+built design with its input stage extracted, read against its loop gain at
+every corner and common mode. Each finding below keeps its failing case,
 its severity, the fix or the reason for none, and the bench, row or fault
 that covers it. Figures quoted here come from the runs named in the table of
 the README, with the input stage extracted from its layout and the other
@@ -126,10 +128,10 @@ The table lists every finding with its present state.
      - The split nodes carry almost none of the compensation; the split-node
        fault fails nothing.
      - Serious
-     - 3.9 pF on sn2, about a quarter of the effective compensation in the
-       NMOS range (UGB at tt 7.05 to 10.3 MHz with it, 9.03 to 14.3 MHz
-       without). The fault that moves it to the inn-side device takes the
-       phase margin to 32 degrees.
+     - A real share on sn2: 3.9 pF at first, 2 pF since the compensation was
+       shared for the gain margin (R22). The fault that moves it to the
+       inn-side device takes the phase margin to 50.6 degrees at ff_cold on
+       the transistors and in the model.
      - share bench; openloop with and without XCsn at tt and ss_cold (note on
        the split-node share); split-node fault on phase_margin.
    * - R11
@@ -144,8 +146,8 @@ The table lists every finding with its present state.
    * - R12
      - Offset 7.2 mV at 3 sigma, led by the top mirror.
      - Serious
-     - Top mirror 320/2 um; sinks held at 48 uA. Sigma 1.24 mV or less, row
-       -4.10 mV.
+     - Top mirror 320/2 um; sink and bleed resistors 5.64 um wide since the
+       bleed sources (R28). Row -5.05 mV at ff_hot.
      - offset row at three corners and common modes.
    * - R13
      - Gain 63 dB at ff_hot.
@@ -195,9 +197,9 @@ The table lists every finding with its present state.
    * - R20
      - The supply budget left no room for more output current.
      - Serious
-     - Sinks 48 uA rather than I_T/2 + 30 uA, because more sink current raised
-       the offset (note on the top mirror). Power 0.81 mW at tt, worst at 0.1
-       V.
+     - Sinks 48 uA rather than I_T/2 + 30 uA at first, because more sink
+       current raised the offset (note on the top mirror). The bleed sources
+       of R28 later took them to 95 uA at tt. Power 0.86 mW at tt.
      - power row at three setpoints.
    * - R21
      - The pole-pair budget bounded the frequency and not the damping.
@@ -207,3 +209,57 @@ The table lists every finding with its present state.
        0.81, under the 0.5 target at most corners; not closed.
      - openloop pair_mhz and pair_damping, recorded; phase_margin and
        stability rows.
+   * - R22
+     - The gain margin is 4 to 6 dB over the NMOS pair's range, and at
+       ss_cold the loop gain comes back above 0 dB near 45 MHz.
+     - Serious
+     - gain_margin row of 10 dB locked; compensation shared as 2 pF on sn2,
+       3 pF on dn2, 0.5 pF on sp2 and 5.5 pF on dp2, with the bleed sources
+       of R28. Worst 10.35 dB (tt, 1.7 V), loop gain -6.2 dB or less above
+       twice the UGB.
+     - openloop gain_margin_db and peak_db at every corner and common mode;
+       measurement tests on loops of known margin.
+   * - R23
+     - The gain at ff_hot is held by the top headroom.
+     - Serious
+     - Not closed. Regulated top cascodes reached 92.6 dB at ff_hot but broke
+       the gm row, and on the merged design 77.3 dB with 9.5 dB of gain
+       margin; thirteen attempts and the analysis are in the note on the top
+       headroom. Gain now 64.6 dB at ff_hot, 73.5 to 78.1 dB elsewhere.
+     - gain row (pending); stack_p_mv at ss_cold (pending budget entry).
+   * - R24
+     - UGB varies more with common mode than with anything else.
+     - Serious
+     - Not closed. UGB over common mode within 1.14 to 1.26 times at four
+       corners and 1.44 at tt, where the hand-over dips to 5.76 MHz; worst
+       7.05 MHz at ff_hot, 6.02 MHz at ss_cold.
+     - ugb row (pending); openloop per common mode, given per pair range in
+       the README.
+   * - R25
+     - The pfet_01v8 pair's headroom keeps it off at mid-range at ss_cold.
+     - Moderate
+     - None; the pending entry on both pairs at mid-range names the tail's
+       two stacked devices as well as the pair's threshold.
+     - gm bench pmos_share_mid_pct and window_mv.
+   * - R26
+     - A constant-gm core in weak inversion cannot hold Gm over corners.
+     - Serious
+     - Core and cascode-generator resistors in n+ diffusion and a two-device
+       clamp-mirror bypass. Gm at mid-supply 0.481 to 0.519 mS, 1.08 times
+       over the corners (was 1.59); gm deviation 2.8 to 8.0 %.
+     - gm bench gm_mid_ms and the gm_flatness row at five corners.
+   * - R27
+     - The pole-pair budget allowed 8 dB of gain margin.
+     - Serious
+     - Gain margin now judged directly (R22). The pair sits at 45 to 86 MHz,
+       6 to 12 times the UGB, with damping 0.28 to 0.72, under the 0.7 target
+       at some common mode of every corner; not closed.
+     - openloop pair_mhz and pair_damping, recorded; gain_margin row.
+   * - R28
+     - The cascodes' gm budget gives about 5 dB of gain margin.
+     - Serious
+     - Bleed sources XM13 and XM14 add 45 uA at tt to each top cascode
+       without passing the top mirror; sinks 272/4 um. Offset -5.05 mV, power
+       0.86 mW at tt. The bleed lowers the output pair's quiescent current
+       and costs about 10 dB of gain.
+     - gain_margin, offset and power rows.

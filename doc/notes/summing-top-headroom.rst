@@ -179,4 +179,7 @@ Attempts 1 and 3 come from `signoff sim signoff/alpbuf.toml` at the corners
 named, with the extracted input stage. Attempts 2 and 4 to 7 come from ngspice
 runs of the decks that signoff wrote for those runs, with the summing block
 (and, for attempt 5, the input-stage schematic from circuits/gen_input.py)
-swapped in, made while designing.
+swapped in, made while designing. Those runs did not load signoff's ngspice
+settings (ngbehavior=hsa among them), which moved figures by up to 9 % at
+ss_cold in a comparison made on the same design, so they compare attempts
+with each other and are not sign-off figures.
