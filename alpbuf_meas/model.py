@@ -237,6 +237,13 @@ def fit_delivery(params, frequency, band, node, measured, weight, name):
     return float(np.real(np.vdot(slope, target)) / np.real(np.vdot(slope, slope)))
 
 
+def folding_delivery(params):
+    """The folding nodes' delivery capacitances, cxt and cxb, none below zero.
+    A negative one makes the model's capacitance matrix indefinite, and a
+    setpoint step then rings at the time step and stops the transient."""
+    return {name: max(params[name], 0.0) for name in ("cxt", "cxb")}
+
+
 def rational_fit(frequency, ratio, iterations=10):
     """(1 + a1 x + a2 x^2)/(1 + b1 x + b2 x^2) with x = s T0 fitted to
     ratio, which is one at DC, by Sanathanan-Koerner iteration, each point
@@ -366,6 +373,7 @@ def card(stage, gate, pairs, nodes, capacitance, index):
                                    ("sn2", "sn", "kcn"), ("sp2", "sp", "kcp")):
         measured = (nodes[node][index]["tp"] * weight[:, 0] + nodes[node][index]["tn"] * weight[:, 1])
         params[name] = fit_delivery(params, frequency, band, model_node, measured, weight, name)
+    params.update(folding_delivery(params))
 
     # tail currents of the pairs, the slew limits
     params["itop"] = max(abs(float(s["in"][low].real)), 1e-7)

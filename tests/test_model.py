@@ -166,3 +166,13 @@ def test_source_resistance_of_the_benches():
 def test_deck_without_source_fails():
     with pytest.raises(model.ModelError):
         model.source_resistance(os.path.join(CASES, "top.sp"))
+
+
+def test_folding_delivery_held_at_zero_in_both_orders():
+    assert model.folding_delivery({"cxt": -1e-12, "cxb": 2e-13}) == {"cxt": 0.0, "cxb": 2e-13}
+    assert model.folding_delivery({"cxt": 2e-13, "cxb": -1e-12}) == {"cxt": 2e-13, "cxb": 0.0}
+
+
+def test_folding_delivery_without_its_figure_fails():
+    with pytest.raises(KeyError):
+        model.folding_delivery({"cxt": 1e-13})
