@@ -116,7 +116,7 @@ def gain_margin(frequency, gain, unity):
 PolePair = namedtuple("PolePair", "frequency damping error order low high")
 
 
-def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=12, error_limit=0.02,
+def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=20, error_limit=0.02,
               floor=0.2, orders=range(4, 24, 2)):
     """Complex pole pair that dominates the loop above the unity-gain frequency.
 
@@ -130,8 +130,8 @@ def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=12, erro
     high x unity. A model with one real pole, one zero and one complex pair
     missed the transfer to gp of the buffer by up to 40%, because the folding,
     split and class-AB nodes put more poles and zeros inside that band. At the
-    slow corners the pair lies near 9 x unity, so the band reaches 20 x unity
-    and the pair is looked for up to ceiling x unity. The order rises in steps
+    slow corners the pair lies near 9 to 12 x unity, so the band reaches 20 x
+    unity and the pair is looked for up to ceiling x unity, the band's top. The order rises in steps
     of two poles until both transfers are met within error_limit and the next
     order gives the same pair (fn within 2%, damping within 0.02). Where the
     lowest order that meets error_limit needs no complex pair, there is none

@@ -130,8 +130,8 @@ The table lists every finding with its present state.
      - Serious
      - A real share on sn2: 3.9 pF at first, 2 pF since the compensation was
        shared for the gain margin (R22). The fault that moves it to the
-       inn-side device takes the phase margin to 50.6 degrees at ff_cold on
-       the transistors and in the model.
+       inn-side device takes the phase margin to 48.4 degrees at ff_cold on
+       the transistors and 46.8 degrees in the model.
      - share bench; openloop with and without XCsn at tt and ss_cold (note on
        the split-node share); split-node fault on phase_margin.
    * - R11
@@ -168,14 +168,14 @@ The table lists every finding with its present state.
      - A fast supply ramp drives the setpoint line to the rail.
      - Moderate
      - gp held at vdd by XMH until the sinks' gate line is up. Peak on a 1 us
-       ramp 156 to 317 mV, from 402 to 871 mV; 2.0 mV or less on a 100 us
+       ramp 91 to 212 mV, from 402 to 871 mV; 4.4 mV or less on a 100 us
        ramp.
      - startup.peak_mv at both ramps and five corners, recorded in the README.
    * - R16
      - The forward-biased well's substrate current is not simulated.
      - Serious
      - The kit's vertical PNP at the p+ area of tail, sp1, sp2 and sc in the
-       wellbias bench: 0.045 uA or less steady and 2.7 uA or less at the peak.
+       wellbias bench: 0.045 uA or less steady and 2.8 uA or less at the peak.
      - wellbias bench substrate_ua and substrate_peak_ua at every corner.
    * - R17
      - The split-node share was given as (k - 1)/(k + 1).
@@ -251,15 +251,17 @@ The table lists every finding with its present state.
    * - R27
      - The pole-pair budget allowed 8 dB of gain margin.
      - Serious
-     - Gain margin now judged directly (R22). The pair sits at 45 to 86 MHz,
-       6 to 12 times the UGB, with damping 0.28 to 0.72, under the 0.7 target
+     - Gain margin now judged directly (R22). The pair sits at 37 to 86 MHz,
+       6 to 12 times the UGB, with damping 0.28 to 0.74, under the 0.7 target
        at some common mode of every corner; not closed.
      - openloop pair_mhz and pair_damping, recorded; gain_margin row.
    * - R28
      - The cascodes' gm budget gives about 5 dB of gain margin.
      - Serious
      - Bleed sources XM13 and XM14 add 45 uA at tt to each top cascode
-       without passing the top mirror; sinks 272/4 um. Offset -5.05 mV, power
-       0.86 mW at tt. The bleed lowers the output pair's quiescent current
-       and costs about 10 dB of gain.
+       without passing the top mirror; sinks 272/4 um. The cascodes' gm is
+       2.3 to 3.4 times Gm at mid-supply (1.16 to 1.45 mS at ff_hot), under
+       the 3.5 times of the plan, and the gain margin row is met. Offset
+       -5.05 mV, power 0.86 mW at tt. The bleed lowers the output pair's
+       quiescent current and costs about 10 dB of gain.
      - gain_margin, offset and power rows.

@@ -43,7 +43,8 @@ def _fit(loop, gate):
 # Known answers
 # ==============================================================================
 
-@pytest.mark.parametrize("natural, damping", [(40e6, 0.3), (60e6, 0.6), (80e6, 0.3), (30e6, 0.15)])
+@pytest.mark.parametrize("natural, damping", [(40e6, 0.3), (60e6, 0.6), (80e6, 0.3), (30e6, 0.15),
+                                              (150e6, 0.5)])
 def test_single_pair_is_recovered(natural, damping):
     pair, _ = _fit(*_two_stage([(natural, damping)]))
     assert pair.frequency == pytest.approx(natural, rel=0.02)

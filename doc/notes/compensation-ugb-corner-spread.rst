@@ -106,7 +106,7 @@ about two thirds of today's compensation, and the pole pair then leaves 42
 to 51 degrees of phase margin. The bleed current that buys the gain margin
 also lowers the output pair's quiescent current through the class-AB
 control, by about a fifth at mid-supply and a third at 0.1 V, which holds the
-pole pair near 45 to 85 MHz. The ugb row therefore stays in pending. The
+pole pair at 37 to 86 MHz. The ugb row therefore stays in pending. The
 next step is more output current for the same stack budget, which the
 class-AB stack cannot give at 1.62 V and -40 C with today's bias (pending
 entry on the stack headroom).
