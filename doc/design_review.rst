@@ -118,8 +118,8 @@ The table lists every finding with its present state.
        is compared at every openloop common mode with the worst error
        reported. Built as the model bench, with the gate pair gp and gn as two
        coupled nodes, the input capacitances and a second-order delay of the
-       pairs. The worst error is 4.7 to 8.3 % a corner (model bench of
-       `make settling` at 099df7c) and 9.8 % at the crossing corners. The fit
+       pairs. The worst error is 1.9 to 3.6 % a corner (model bench of
+       `make settling` at f5deb75) and 3.9 % at the crossing corners. The fit
        bands and weight were chosen by comparing with the transistors' UGB at
        the five corners, so only the crossing figure is held out (note on the
        model's UGB agreement).

@@ -68,7 +68,7 @@ The ugb and gain_margin rows are judged at every common mode. The next table giv
 | ff_cold | 8.16 to 8.31 | 7.28 to 8.20 | 7.82 to 8.55 | 1.17 | 15.45 to 16.18 | 11.94 to 15.12 | 10.98 to 12.24 | -6.26 |
 | ff_hot | 7.19 to 8.07 | 7.45 to 7.88 | 7.05 to 8.85 | 1.26 | 18.14 to 18.82 | 12.38 to 17.13 | 11.10 to 11.65 | -6.43 |
 
-The same run signed off the drawn input stage (`signoff run signoff/alpbuf_input.toml`, SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and gm deviation of 8.04 % or less at the five corners with the extracted stage. The planted faults were caught: a start-up device that never conducts (startup row), the NMOS split-node capacitor moved to the other device of its pair (phase_margin on the transistors, 48.4 deg at ff_cold, and the model's own phase margin, 46.8 deg at ff_cold) and a split node strapped to its drain in the layout (LVS). Rows that are not met are listed with their reasons in signoff/pending, which CI prints. The gain row is out of reach in this topology at this power (note on the folding stage's top headroom), and the UGB row was traded for the phase and gain margins (note on the corner spread of the unity-gain bandwidth). The model is within 3.6 % of the transistors' UGB at the five corners; its fit bands were chosen on the five corners (note on the model's UGB agreement).
+The same run signed off the drawn input stage (`signoff run signoff/alpbuf_input.toml`, SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and gm deviation of 8.04 % or less at the five corners with the extracted stage. The planted faults were caught: a start-up device that never conducts (startup row), the NMOS split-node capacitor moved to the other device of its pair (phase_margin on the transistors, 48.4 deg at ff_cold, and the model's own phase margin, 46.8 deg at ff_cold) and a split node strapped to its drain in the layout (LVS). Rows that are not met are listed with their reasons in signoff/pending, which CI prints. The gain row is out of reach in this topology at this power (note on the folding stage's top headroom), and the UGB row was traded for the phase and gain margins (note on the corner spread of the unity-gain bandwidth). The model is within 3.6 % of the transistors' UGB at the five corners and within 3.9 % at the four crossing corners (`signoff sim crossings/alpbuf_crossings.toml model` on the same inputs); its fit bands were chosen on the five corners, so only the crossing figure is held out (note on the model's UGB agreement). At the crossing corner with ss devices and the low resistor and MIM corners the phase margin falls to 53.2 deg and the gain margin to 9.43 dB, which the pending list records.
 
 The benches also record figures that no row judges. The next table gives them per corner from the same run (gm and openloop benches, pair figures over all common modes) and from `make wellbias` in the same run (wellbias bench, peaks over the follow sequence and a 1 us supply ramp).
 
