@@ -116,7 +116,7 @@ def gain_margin(frequency, gain, unity):
 PolePair = namedtuple("PolePair", "frequency damping error order low high")
 
 
-def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=20, error_limit=0.02,
+def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, error_limit=0.02,
               floor=0.2, orders=range(4, 24, 2)):
     """Complex pole pair that dominates the loop above the unity-gain frequency.
 
@@ -131,9 +131,9 @@ def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=20, erro
     missed the transfer to gp of the buffer by up to 40%, because the folding,
     split and class-AB nodes put more poles and zeros inside that band. At the
     slow corners the pair lies near 9 to 12 x unity, so the band reaches 20 x
-    unity and the pair is looked for up to ceiling x unity, the band's top. The order rises in steps
-    of two poles until both transfers are met within error_limit and the next
-    order gives the same pair (fn within 2%, damping within 0.02). Where the
+    unity and the pair is looked for up to the band's top. The order rises in
+    steps of two poles until both transfers are met within error_limit and the
+    next order gives the same pair (fn within 2%, damping within 0.02). Where the
     lowest order that meets error_limit needs no complex pair, there is none
     to report and the fit fails.
 
@@ -175,14 +175,14 @@ def pole_pair(frequency, loop, gate, unity, low=1 / 3, high=20, ceiling=20, erro
             previous = None
             continue
         error = max(np.max(np.abs(model / response - 1)) for model, response in zip(models, responses))
-        pair = _least_damped(poles, residues, constants, ceiling, floor)
+        pair = _least_damped(poles, residues, constants, high, floor)
         if error > error_limit:
             notes.append(f"{order} poles: error {100 * error:.1f}%")
             previous = None
             continue
         if pair is None:
             raise FigureError(f"{order} poles fit within {100 * error:.2f}% with no complex pair "
-                              f"from {unity:g} to {ceiling * unity:g} Hz")
+                              f"from {unity:g} to {high * unity:g} Hz")
         if previous is not None and _same(previous, pair):
             return PolePair(abs(pair) * unity, -pair.real / abs(pair),
                             error, order, low * unity, high * unity)
