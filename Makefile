@@ -9,7 +9,10 @@ FOLLOW  := build/signoff/alpbuf.sim.follow/spec/follow/tt
 MAGIC   ?= magic
 RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/alpbuf_input.gds
-CROSSINGS := ss_cold ss_cold_vdd_high ff_hot_vdd_low ss_cold_rc_low ff_hot_rc_high
+CROSSINGS := ss_cold ss_cold_vdd_high ff_hot_vdd_low ss_cold_rc_low ff_hot_rc_high \
+             ss_hot_rc_low ss_hot_vdd_high_rc_low ss_cold_vdd_high_rc_low \
+             tt_hot_vdd_high_rc_low ff_cold_vdd_low_rc_high ff_cold_rc_high
+CROSSING_JOBS ?= 4
 OFFSET_CORNERS   := tt,ss_cold,ff_hot
 OFFSET_FRACTIONS := 0,0.5,1
 OFFSET_SAMPLES   := 300
@@ -52,15 +55,16 @@ wellbias: setup layout
 	$(SIGNOFF) sim signoff/alpbuf.toml wellbias
 
 # shortest benches at the crossing corners, one run each, into doc/crossings.rst
-# signoff sim exits 1 on a missed row, so its status is not used. The generator
-# fails on any figure that was not measured.
+# Corners run CROSSING_JOBS at a time with two ngspice jobs each. signoff sim
+# exits 1 on a missed row, so its status is not used. The generator fails on
+# any figure that was not measured.
 crossings: setup layout
 	rm -rf build/crossings
-	@for corner in $(CROSSINGS); do \
-	  echo "== crossing $$corner"; \
-	  $(SIGNOFF) sim crossings/alpbuf_crossings.toml openloop gm follow startup \
-	    --corner $$corner -j 2 --out build/crossings/$$corner || true; \
-	done
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSING_JOBS) -I{} sh -c \
+	  '$(SIGNOFF) sim crossings/alpbuf_crossings.toml openloop gm follow startup \
+	    --corner {} -j 2 --out build/crossings/{} >build/crossings/{}.log 2>&1; \
+	   echo "== crossing {} done"'
 	$(PYTHON) -m alpbuf_meas.crossings crossings/alpbuf_crossings.toml build/crossings \
 	  doc/crossings.rst $(CROSSINGS)
 
