@@ -28,7 +28,7 @@ vpdp2 dp2 dp2s 0
 * compensation and wire loads as in the top cell
 XCsn sn2 out sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCsp sp2 out sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCfp dn2 out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+XCfp dn2 out sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
 XCfn dp2 out sky130_fd_pr__cap_mim_m3_1 w=52.4 l=52.4
 cwire_out  out  0 60f
 cwire_inp  inp  0 20f

@@ -5,17 +5,16 @@
 """Usage: python3 circuits/gen_input.py circuits/alpbuf_input.sp [JSON overrides]"""
 import sys, json
 P = dict(
-    wn=600, ln=0.5,             # NMOS pair half W, L
-    wp=600, nfp=1, lp=0.5,      # PMOS pair finger W, source-side fingers per half, L
-    lps=1, nfpd=1, lpd=0.15,    # source-side L, drain-side fingers and L of the self-cascode
-    nfc=4,                      # clamp fingers per half
-    nt=21,                      # split tail fingers
-    wm=200, wmc=800, lm=4,      # clamp mirror diode lower / upper total W, L
-    nmd=3, nmo=4,               # diode and output unit counts
-    dump=(17, 2),               # lvt bypass diode W, L
-    dumq=(11, 0.75),            # nfet_01v8 bypass diode W, L
-    wrp=300, wrn=75,            # replica halves
-    ra=240, rb=130,             # string resistor lengths (w=0.35)
+    wn=600, ln=0.5,                   # NMOS pair half W, L
+    wp=600, nfp=1, lp=0.5,            # PMOS pair finger W, source-side fingers per half, L
+    lps=1, nfpd=1, lpd=0.15,          # source-side L, drain-side fingers and L of the self-cascode
+    nfc=4,                            # clamp fingers per half
+    nt=21,                            # split tail fingers
+    wm=266.667, wmc=1066.667, lm=4,   # clamp mirror diode lower / upper total W, L
+    nmd=4, nmo=4,                     # diode and output unit counts
+    dump=(12.75, 2),                  # lvt bypass diode W, L
+    wrp=300, wrn=75,                  # replica halves
+    ra=240, rb=130,                   # string resistor lengths (w=0.35)
 )
 if len(sys.argv) > 2:
     P.update(json.loads(sys.argv[2]))
@@ -80,8 +79,9 @@ L.append("* with ntail down to about 0.15 V. The lvt bypass diode takes a share 
 L.append("* the clamp current that shrinks as temperature rises, because the PMOS")
 L.append("* pair's gm/Id barely moves with temperature while the NMOS pair's falls.")
 L.append("* Its share also falls as the clamp current rises, which dips the gm at")
-L.append("* the hand-over. Its short L keeps that fall small, and the nfet_01v8")
-L.append("* bypass beside it takes a share that grows with the current.")
+L.append("* the hand-over and lifts the PMOS range where the bias current is low.")
+L.append("* Equal diode and output units with a small bypass keep the tail ratio")
+L.append("* within 7 % over the cold current range.")
 nmd, nmo = P['nmd'], P['nmo']
 wu, wuc = round(P['wm'] / nmd, 3), round(P['wmc'] / nmd, 3)
 for k in range(nmd):
@@ -90,8 +90,7 @@ for k in range(nmd):
 for k in range(nmo):
     L.append(mos(f"MMOS{k}", f"smo{k}", "clamp", "vss", "vss", "nfet_01v8", wu, P['lm'], "unit copies set the NMOS tail ratio" if k == 0 else ""))
     L.append(mos(f"MMOD{k}", "ntail", "clamp", f"smo{k}", "vss", "nfet_01v8_lvt", wuc, P['lm']))
-L.append(mos("MDMP", "clamp", "clamp", "vss", "vss", "nfet_01v8_lvt", P['dump'][0], P['dump'][1], "lvt bypass share falls with temperature"))
-L.append(mos("MDMQ", "clamp", "clamp", "vss", "vss", "nfet_01v8", P['dumq'][0], P['dumq'][1], "2 to 8 % of the clamp current, more at the top"))
+L.append(mos("MDMP", "clamp", "clamp", "vss", "vss", "nfet_01v8_lvt", P['dump'][0], P['dump'][1], "about 45 % of the clamp current cold, 25 % hot"))
 L.append("")
 
 L.append("* Clamp reference")

@@ -18,10 +18,9 @@ set size_tail_nf    21       ;# fingers per tail half
 set size_mir_lo     66.667   ;# clamp mirror lower unit W, L 4
 set size_mir_up     266.667  ;# clamp mirror upper unit W
 set size_mir_l      4
-set size_mir_nd     3        ;# diode units
+set size_mir_nd     4        ;# diode units
 set size_mir_no     4        ;# output units
-set size_dmp        {17 2}   ;# lvt bypass diode W L
-set size_dmq        {11 0.75} ;# nfet_01v8 bypass diode W L
+set size_dmp        {12.75 2} ;# lvt bypass diode W L
 set size_rp_w       300      ;# PMOS replica halves, L 0.5
 set size_rn_w       75       ;# NMOS replica halves, L 0.5
 set size_ra_l       240      ;# string resistors, w 0.35
@@ -282,8 +281,7 @@ row mirror_upper_a N [concat $unit_buses ntail 10 clamp 5 vss -5] \
     [upper_row [lrange $order 0 [expr {$half - 1}]] {}]
 row mirror_upper_b N [concat $unit_buses ntail 10 clamp 5 vss -5] \
     [upper_row [lrange $order $half end] [list [ptap vss $wu] \
-        [seg nfet_01v8_lvt {*}$size_dmp 1 {clamp vss} clamp] [ptap vss $wu] \
-        [seg nfet_01v8 {*}$size_dmq 1 {clamp vss} clamp]]]
+        [seg nfet_01v8_lvt {*}$size_dmp 1 {clamp vss} clamp]]]
 
 set wl [g $size_mir_lo]
 set segs [list [seg nfet_01v8 $wl $size_mir_l 1 {vss vss} vss 1 0]]
