@@ -56,7 +56,7 @@ COMPENSATION = [
 ]
 
 # the drawn input stage, from the GDS of make layout
-INPUT_STAGE_UM = (218, 278)
+INPUT_STAGE_UM = (223, 278)
 
 # original's figures, from "To Design a Cascode LNA by Using Channel-Length-Split
 # Device with Constant-gm in a 0.35 um Silicon CMOS Technology": Table 2, with

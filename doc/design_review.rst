@@ -36,7 +36,7 @@ The table lists every finding with its present state.
      - NMOS pair carries mid-range and the upper end. Input devices in deep
        weak inversion, PMOS pair's well forward biased by a fixed current
        sink, clamp reference taken from PMOS and NMOS replicas. The window
-       where both pairs carry 20 % of the tail is 131 mV wide at ss_cold,
+       where both pairs carry 20 % of the tail is 137 mV wide at ss_cold,
        below mid-supply. Both pairs conducting at mid-range at 1.62 V,
        -40 C cannot hold and is listed as pending.
      - gm bench window_mv and pmos_share_mid_pct at every corner; follow
@@ -63,8 +63,8 @@ The table lists every finding with its present state.
        about one run in three.
      - Serious
      - Budget tightened to 1.24 mV in the plan. Top mirror enlarged to
-       320/2 um (see R12). Sigma is 1.24 mV or less at the nine points and
-       the row reads -4.10 mV at 3 sigma, worst at ff_hot, VDD - 0.1 V.
+       320/2 um (see R12), later 226/1.41 um (R31). The row reads -5.23 mV
+       at 3 sigma, worst at ff_hot, VDD - 0.1 V.
      - offset row; the 300-sample record is not built yet (pending).
    * - R5
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
@@ -92,8 +92,8 @@ The table lists every finding with its present state.
    * - R8
      - The summing mirror pole lands near the UGB.
      - Serious
-     - Mirror in pfet_01v8_lvt, 320/2 um since R12; sinks long and
-       degenerated so their gm stays under the input Gm. Margin 58.2 degrees
+     - Mirror in pfet_01v8_lvt, 226/1.41 um since R31; sinks long and
+       degenerated so their gm stays under the input Gm. Margin 63.2 degrees
        or more at every corner and common mode.
      - phase_margin row over common mode.
    * - R9
@@ -118,11 +118,11 @@ The table lists every finding with its present state.
        is compared at every openloop common mode with the worst error
        reported. Built as the model bench, with the gate pair gp and gn as two
        coupled nodes, the input capacitances and a second-order delay of the
-       pairs. The worst error is 1.9 to 3.6 % a corner (model bench of
-       `make settling` at f5deb75) and 3.9 % at the crossing corners. The fit
-       bands and weight were chosen by comparing with the transistors' UGB at
-       the five corners, so only the crossing figure is held out (note on the
-       model's UGB agreement).
+       pairs. The worst error is 1.9 to 7.0 % a corner (sign-off run of
+       622c5d0) and 5.0 % at four crossing corners. The fit bands and weight
+       were chosen by comparing with the transistors' UGB at the five corners
+       of an earlier design, so only the crossing figure is held out (note on
+       the model's UGB agreement).
      - model bench, model_ugb row, model_phase_margin row.
    * - R10
      - The split nodes carry almost none of the compensation; the split-node
@@ -130,8 +130,8 @@ The table lists every finding with its present state.
      - Serious
      - A real share on sn2: 3.9 pF at first, 2 pF since the compensation was
        shared for the gain margin (R22). The fault that moves it to the
-       inn-side device takes the phase margin to 48.4 degrees at ff_cold on
-       the transistors and 46.8 degrees in the model.
+       inn-side device takes the phase margin to 54.7 degrees at ff_cold on
+       the transistors and 53.9 degrees in the model.
      - share bench; openloop with and without XCsn at tt and ss_cold (note on
        the split-node share); split-node fault on phase_margin.
    * - R11
@@ -146,8 +146,9 @@ The table lists every finding with its present state.
    * - R12
      - Offset 7.2 mV at 3 sigma, led by the top mirror.
      - Serious
-     - Top mirror 320/2 um; sink and bleed resistors 5.64 um wide since the
-       bleed sources (R28). Row -5.05 mV at ff_hot.
+     - Top mirror 320/2 um, halved to 226/1.41 um by R31; sink and bleed
+       resistors 5.64 um wide since the bleed sources (R28). Row -5.23 mV at
+       ff_hot.
      - offset row at three corners and common modes.
    * - R13
      - Gain 63 dB at ff_hot.
@@ -244,9 +245,9 @@ The table lists every finding with its present state.
    * - R26
      - A constant-gm core in weak inversion cannot hold Gm over corners.
      - Serious
-     - Core and cascode-generator resistors in n+ diffusion and a two-device
-       clamp-mirror bypass. Gm at mid-supply 0.481 to 0.519 mS, 1.08 times
-       over the corners (was 1.59); gm deviation 2.8 to 8.0 %.
+     - Core and cascode-generator resistors in n+ diffusion and a clamp
+       mirror with an lvt bypass (R31). Gm at mid-supply 0.480 to 0.519 mS,
+       1.08 times over the corners (was 1.59); gm deviation 2.1 to 6.4 %.
      - gm bench gm_mid_ms and the gm_flatness row at five corners.
    * - R27
      - The pole-pair budget allowed 8 dB of gain margin.
@@ -262,6 +263,13 @@ The table lists every finding with its present state.
        without passing the top mirror; sinks 272/4 um. The cascodes' gm is
        2.3 to 3.4 times Gm at mid-supply (1.16 to 1.45 mS at ff_hot), under
        the 3.5 times of the plan, and the gain margin row is met. Offset
-       -5.05 mV, power 0.86 mW at tt. The bleed lowers the output pair's
+       -5.23 mV, power 0.86 mW at tt. The bleed lowers the output pair's
        quiescent current and costs about 10 dB of gain.
      - gain_margin, offset and power rows.
+   * - R31
+     - Crossings: low passives against ss at 1.62 V, 125 C, 52.2 degrees;
+       high passives against ff at 1.62 V, -40 C, gm deviation 15.2 %.
+     - Moderate
+     - Top mirror 226/1.41 um, XCfp 3.5 pF; 1:1 clamp mirror, 12.75/2 um
+       bypass.
+     - make crossings; gain margin there pending.

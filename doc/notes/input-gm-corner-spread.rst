@@ -91,3 +91,8 @@ to 1.38 mV.
 Figures come from isolated sweeps of the clamp mirror at the five corners,
 from gm runs of the extracted input stage while designing, and from the run
 named above.
+
+The two bypasses were later replaced by one lvt bypass of 12.75/2 um beside
+a mirror of equal diode and output units, because the high resistor corner
+starved the NMOS pair at -40 C (note on the clamp mirror at the resistor
+corners).

@@ -21,3 +21,7 @@ The offset row now reads -4.10 mV at ff_hot and VDD - 0.1 V, with sigma 1.24
 mV or less at all nine points (`signoff sim signoff/alpbuf.toml offset`,
 extracted input stage, 84b65cd). The decomposition comes from 30-sample
 scratch runs at ss_cold and mid-supply on the schematic.
+
+XM5 and XM6 were later halved in area to 226/1.41 um at the same W/L, for the
+phase margin at the low MIM corner (note on the phase margin at the low MIM
+corner), and the offset row then read -5.23 mV.
