@@ -21,7 +21,11 @@ and headroom under gp, are unchanged, and the gate area is halved. The top
 folding node's capacitor XCfp went from 3 to 3.5 pF, which returns the gain
 margin of the NMOS range at tt and keeps the worst UGB where it was. The
 smaller mirror raises the random offset in the NMOS range, and the offset
-row now reads -5.23 mV at ff_hot and VDD - 0.1 V.
+row now reads -5.23 mV at ff_hot and VDD - 0.1 V. The input noise at 1 kHz
+rose from 51.6 to 62.4 nV/rtHz at ff_hot with both changes of 622c5d0
+(sign-off run), within the 80 nV/rtHz of the specification. The mirror's
+flicker noise, which goes as one over its gate area, is the likely cause; no
+run separated the contributions.
 
 Attempts, each openloop at the corners named, with the input stage
 extracted (scratch copies of 3347820 run by `signoff sim
