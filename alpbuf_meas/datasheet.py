@@ -119,9 +119,11 @@ def load_config(root, path):
     if TYPICAL not in [corner["name"] for corner in corners]:
         raise DatasheetError(f"{path}: no corner named {TYPICAL}")
     for row in rows:
-        for key in ("name", "about", "figure", "unit"):
+        for key in ("name", "about", "figure"):
             if key not in row:
                 raise DatasheetError(f"{path}: row {row.get('name', '?')} has no {key}")
+        # counts such as failures or read-back errors carry no unit
+        row.setdefault("unit", "")
         if "min" not in row and "max" not in row:
             raise DatasheetError(f"{path}: row {row['name']} has no limit")
     return corners, rows, drawn
@@ -741,7 +743,8 @@ def render(data):
         row, stats = item["row"], item["stats"]
         cells = ["not measured"] * 3 if stats is None else [
             _format(stats["min"]), _format(stats["typical"]), _format(stats["max"])]
-        body.append([row["about"]] + cells + [row["unit"], limit_text(row), item["source"], item["status"]])
+        source = "not run" if stats is None else item["source"]
+        body.append([row["about"]] + cells + [row["unit"] or "count", limit_text(row), source, item["status"]])
     lines += _table(["Parameter", "Min", "Typical", "Max", "Unit", "Limit", "Source", "Status"], body)
     stretch = [item["row"]["about"] for item in data["rows"] if item["row"].get("stretch")]
     if stretch:

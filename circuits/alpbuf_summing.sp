@@ -5,7 +5,7 @@
 .subckt alpbuf_summing dn1 dn2 dp1 dp2 gp gn vabp vabn vdd vss pbias nbias pcas ncas
 
 * top mirror, low-voltage cascode
-XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=226 l=1.41 ad=65.54 as=65.54 pd=452.58 ps=452.58 $ lvt leaves room under gmir for three devices at 1.62 V; 319 um2 puts the gmir pole above the loop's pair at the low MIM corner
+XM5  dn1  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=226 l=1.41 ad=65.54 as=65.54 pd=452.58 ps=452.58 $ lvt leaves room under gmir for three devices at 1.62 V; half the offset sizing, for the gmir pole at the low MIM corner
 XM6  dn2  gmir vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=226 l=1.41 ad=65.54 as=65.54 pd=452.58 ps=452.58 $ matches XM5
 XM7  gmir pcas dn1  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ weak inversion for headroom under gp at ff_hot and for gm
 XM8  gp   pcas dn2  vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6     $ matches XM7; its gm sets the compensation loop's inner pole

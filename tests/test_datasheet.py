@@ -133,6 +133,22 @@ def test_run_from_other_sources_fails(tmp_path, inputs):
         datasheet.run_identity(str(tmp_path), report, inputs)
 
 
+def test_row_without_unit_is_a_count(tmp_path):
+    (tmp_path / "limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[spec]]\nname = "readback"\nabout = "Bits read back wrong"\nfigure = "trim.readback_errors"\nmax = 0\n')
+    _, rows, _ = datasheet.load_config(str(tmp_path), "limits.toml")
+    assert rows[0]["unit"] == ""
+
+
+def test_row_without_figure_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[spec]]\nname = "readback"\nabout = "Bits read back wrong"\nmax = 0\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_config(str(tmp_path), "limits.toml")
+
+
 def test_pending_item_without_reason_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("alpbuf:spec:ugb   4.89 MHz at ss_cold\ndatasheet\n")
