@@ -105,7 +105,7 @@ On a fresh machine of the project's kind, two commands do all set-up and work:
 | `make sim` | Installs the Python packages and draws the input stage, then runs the main job: the follow bench at the typical corner. It prints the settled error and where the waveform lies (build/signoff/alpbuf.sim.follow/spec/follow/tt/follow.dat, columns time, src, inp, out) |
 | `make check` | Installs the Python packages, runs the measurement tests (pytest), draws the input stage (`make layout`), compiles the Verilog-A model (`make model`), then `signoff run` on every configuration in signoff/ and `make wellbias` |
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 1344 s on 8 cores (`bash .ci/run` in a fresh clone of 58ee1b2 with an empty HOME, 2026-12-25), while a 6-job offset record shared the machine.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs (make, patch) and calls `make check`. The whole CI took 1367 s on 8 cores (`bash .ci/run` in a fresh clone of 57c5bec with an empty HOME, 2026-12-26), with the same sign-off table as the run quoted above.
 
 Other targets: `make layout` and `make layout-png` draw the input stage and its picture, `make model` compiles the Verilog-A model (model/alpbuf.va) with OpenVAF, `make crossings` runs the shortest benches at the crossings of the ranges and writes doc/crossings.rst, and `make wellbias` records the well's forward bias and substrate current. Three records are too long for CI and are written by their own targets: `make offset-record` (300 mismatch samples at three corners and three common modes, doc/records/offset_samples.csv), `make settling` (setpoint steps on the model at the five corners, doc/records/settling.csv) and `make datasheet`, which writes doc/datasheet.md and its curves from the last `signoff run` and those records.
 
