@@ -65,7 +65,8 @@ The table lists every finding with its present state.
      - Budget tightened to 1.24 mV in the plan. Top mirror enlarged to
        320/2 um (see R12), later 226/1.41 um (R31). The row reads -5.23 mV
        at 3 sigma, worst at ff_hot, VDD - 0.1 V.
-     - offset row; the 300-sample record is not built yet (pending).
+     - offset row; 300-sample record of make offset-record (-5.63 mV worst
+       at 3 sigma, 622c5d0).
    * - R5
      - Class-AB stacks of two pfet_01v8 VSG do not fit 1.62 V at -40 C.
      - Serious
