@@ -34,7 +34,7 @@ DEFAULTS = {
     "datasheet": "doc/datasheet.md",
 }
 
-WELLBIAS_FIGURES = ["tail_fwd_mv", "split_fwd_mv", "substrate_ua", "substrate_peak_ua"]
+WELLBIAS_FIGURES = ["tail_fwd_mv", "split_fwd_mv"]
 RAMPS            = [1, 100]
 
 VALUE_COLUMNS    = ["row", "where", "value", "unit", "netlist"]
@@ -85,6 +85,12 @@ PENDING_FIGURES = {
         ("gm", "ss_cold", "window_mv", "mV window with both pairs at 20 %"),
     ],
 }
+
+# what the benches leave out of the forward-biased well, said once in section 5
+SUBSTRATE_TEXT = ("The fixed sink's current is the base current of the vertical PNP at the well's "
+                  "p+ areas, so the substrate current is about that PNP's beta times the sink "
+                  "current. The benches return the junction current to the well, so neither the "
+                  "substrate current nor the tail current that it diverts is in their figures.")
 
 COMMON_MODES = {0.0: "0.1 V", 0.5: "mid-supply", 1.0: "VDD - 0.1 V"}
 PARASITICS   = {"c": "capacitances only", "rc": "resistances and capacitances", "": "no parasitics"}
@@ -784,11 +790,15 @@ def render(data):
     header = " ".join(data["settling_notes"]) or "no description"
     lines += [f"Figure {number} shows the settling time of setpoint steps across the input range "
               f"against the step size, per corner, from the settling record of the Verilog-A "
-              f"model (source: model). The record's header reads: \"{header}\"", "",
+              f"model (source: model). The model holds one small-signal card per step and leaves "
+              f"out the input stage's recovery when a step crosses the hand-over, so on the "
+              f"transistors such steps settle several times slower than this record, which gives "
+              f"no settling time of the buffer. The record's header reads: \"{header}\"", "",
               f"![Figure {number}: settling record](datasheet/settling.png)", ""]
     number += 1
-    lines += ["The next table gives the slowest settling to 1 mV of each corner in that record, "
-              "for steps of more than 0.5 V and for the 20 mV steps.", ""]
+    lines += ["The next table gives the slowest settling to 1 mV of each corner in the model's "
+              "record, for steps of more than 0.5 V and for the 20 mV steps. These are the "
+              "model's times, not the buffer's.", ""]
     body = []
     for corner in [corner["name"] for corner in corners]:
         steps = [record for record in data["settling"] if record["corner"] == corner]
@@ -834,12 +844,11 @@ def render(data):
     lines += _table(["Corner", "1 us ramp (mV)", "100 us ramp (mV)"],
                     [[name, _format(data["startup_peaks"][(name, 1)]), _format(data["startup_peaks"][(name, 100)])]
                      for name in [corner["name"] for corner in corners]])
-    lines += ["The PMOS pair's well is forward biased, and the kit's vertical PNP at each p+ area of "
-              "the well gives the substrate current. `make wellbias`, run after the same sign-off "
-              "run, records the peak forward bias and that current over the follow sequence after "
-              "a 1 us supply ramp. The next table gives its figures.", ""]
-    lines += _table(["Corner", "Tail to well, peak (mV)", "Split node to well, peak (mV)",
-                     "Substrate, settled (uA)", "Substrate, peak (uA)"],
+    lines += ["The PMOS pair's well is forward biased. `make wellbias`, run after the same sign-off "
+              "run, records the peak forward bias over the follow sequence after a 1 us supply "
+              "ramp. The next table gives its figures.", "",
+              SUBSTRATE_TEXT, ""]
+    lines += _table(["Corner", "Tail to well, peak (mV)", "Split node to well, peak (mV)"],
                     [[name] + [_format(data["wellbias"][name][figure]) for figure in WELLBIAS_FIGURES]
                      for name in [corner["name"] for corner in corners]])
     header, body = data["crossing_table"]
@@ -947,8 +956,8 @@ def _original(data, by_name):
               f"The window lies below mid-supply. The gm bench of the same run measures it at "
               f"{_format(min(windows))} to {_format(max(windows))} mV wide over the corners, taken "
               "where each pair carries at least 20 % of the tail. The price is a parasitic "
-              "vertical PNP at every p+ area in the well, whose substrate current has a budget of "
-              "1 uA settled and 10 uA at its peak.", ""]
+              "vertical PNP at every p+ area in the well, whose substrate current no bench gives "
+              "(section 5).", ""]
 
     lines += ["### 6.3 Compensation", "",
               "The original puts the larger part of its compensation on the split nodes. alpbuf "
@@ -956,7 +965,8 @@ def _original(data, by_name):
               "a conducting pair acts, because a pair that is cut off leaves its split node "
               "floating. The PMOS split node is a p+ diffusion in the forward-biased well, so a "
               "capacitor that drives it above the well while the PMOS pair is off sends its "
-              "current into the substrate through the parasitic PNP. The NMOS split node still "
+              "current into the substrate through the parasitic PNP, which no bench measures. The "
+              "NMOS split node still "
               "carries about an eighth of the effective compensation over the NMOS pair's range, "
               "and the top folding node, where that pair's current enters, about a third, so that "
               "the gain margin holds there as well as over the PMOS pair's range (alpbuf "

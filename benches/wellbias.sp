@@ -1,6 +1,7 @@
-* alpbuf PMOS-pair well forward bias and substrate current over setpoint steps and the supply ramp
+* alpbuf PMOS-pair well forward bias and the kit PNP at it over setpoint steps and the supply ramp
 * ------------------------------------------------------------------------------
-* wellbias.sp : well forward bias and parasitic PNP substrate current
+* wellbias.sp : well forward bias, and the kit's vertical PNP at the forward
+* bias that the MOS junction diodes set
 * ------------------------------------------------------------------------------
 
 .include circuits/alpbuf.sp
@@ -36,10 +37,14 @@ rl   out 0 10k
 
 * vertical PNP under the well
 * Emitters are the p+ nets of the well (the clamp's split node sc too), the
-* base is the well and the collector is the substrate. The base goes straight
-* to wellp, because the fixed sink is the well's only way out: the base
-* current is part of the sink's current, the MOS junction diodes carry the
-* rest, and the collector current comes on top, drawn from the emitter nets.
+* base is the well and the collector is the substrate. The MOS models' source
+* junction diodes stay in parallel with these emitters, and they return
+* nearly all of the fixed sink's current to the well at their own forward
+* bias, where the kit PNP conducts little. So the PNP's collector current
+* here (pnp_ic_ua, pnp_ic_peak_ua) is the kit PNP at the forward bias of the
+* MOS junctions, not the substrate current on silicon: there the sink's
+* current is the PNP's base current, and the substrate current is about the
+* PNP's beta times it, which no bench of the project gives.
 * Each unit also puts its well-to-substrate capacitance (about 14 fF) on
 * wellp, which the circuit leaves out, so the forward-bias peaks include it.
 * m and mult are set as the kit's own schematic symbol sets them.
@@ -80,17 +85,17 @@ echo "tail_fwd_mv = $&tail_fwd_mv"
 echo "split_fwd_mv = $&split_fwd_mv"
 echo "tail_dc_mv = $&tail_dc_mv"
 
-* injected substrate current
+* PNP collector current at the MOS junctions' forward bias
 * The collector terminal also carries the displacement current of the
 * model's well-to-substrate capacitance (cqbc), which every well draws on a
-* supply ramp. Only the transport current counts against the budget.
+* supply ramp, so the transport current is taken apart from it.
 let inject_tail = @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_tail.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let inject_sp1 = @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sp1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let inject_sp2 = @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sp2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let inject_sc = @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[cqbc] - @q.xq_sc.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-let substrate = inject_tail + inject_sp1 + inject_sp2 + inject_sc
+let collector = inject_tail + inject_sp1 + inject_sp2 + inject_sc
 let terminal = i(vsub_tail) + i(vsub_sp1) + i(vsub_sp2) + i(vsub_sc)
-meas tran sub_peak max substrate
+meas tran pnp_peak max collector
 meas tran sub_tail_peak max inject_tail
 meas tran sub_sp1_peak max inject_sp1
 meas tran sub_sp2_peak max inject_sp2
@@ -104,15 +109,15 @@ let hold = 0
 while hold le 8
   let hold_end = 10u + hold*5u
   let hold_start = hold_end - 1u
-  meas tran hold_avg avg substrate from=$&hold_start to=$&hold_end
+  meas tran hold_avg avg collector from=$&hold_start to=$&hold_end
   let steady = max(steady, hold_avg)
   let hold = hold + 1
 end
-let substrate_ua = steady*1e6
-let substrate_peak_ua = sub_peak*1e6
+let pnp_ic_ua = steady*1e6
+let pnp_ic_peak_ua = pnp_peak*1e6
 let terminal_peak_ua = terminal_peak*1e6
-echo "substrate_ua = $&substrate_ua"
-echo "substrate_peak_ua = $&substrate_peak_ua"
-echo "substrate_terminal_peak_ua = $&terminal_peak_ua"
+echo "pnp_ic_ua = $&pnp_ic_ua"
+echo "pnp_ic_peak_ua = $&pnp_ic_peak_ua"
+echo "pnp_terminal_peak_ua = $&terminal_peak_ua"
 .endc
 .end

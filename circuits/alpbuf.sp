@@ -12,7 +12,7 @@ xout  gp gn out vabp vabn vdd vss pbias nbias alpbuf_output
 
 * compensation, bottom plates toward out
 XCsn sn2  out  sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ NMOS split node, 2 pF; acts only in the NMOS pair's range
-XCsp sp2  out  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ PMOS split node, 0.5 pF, within the well's substrate budget
+XCsp sp2  out  sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ PMOS split node, 0.5 pF, kept small: with the PMOS pair off it drives the well's PNP
 XCfp dn2  out  sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8 $ top folding node, 3.5 pF; the NMOS pair's current enters here
 XCfn dp2  out  sky130_fd_pr__cap_mim_m3_1 w=52.4 l=52.4 $ bottom folding node, 5.5 pF, the larger share so the NMOS range keeps its lead
 

@@ -107,9 +107,9 @@ The table lists every finding with its present state.
        substrate current is not simulated.
      - Serious
      - Well pulled down by a 0.25 uA sink, so the DC junction current is
-       bounded and the forward bias falls with temperature. The kit's
-       vertical PNP is now in the wellbias bench; see R16.
-     - wellbias bench at every corner.
+       bounded and the forward bias falls with temperature. The substrate
+       current is still not simulated; see R16.
+     - wellbias bench forward bias at every corner.
    * - S2
      - A model fitted to the buffer's own response matches its UGB by
        construction, and one pole misses the UGB spread over common mode.
@@ -176,9 +176,12 @@ The table lists every finding with its present state.
    * - R16
      - The forward-biased well's substrate current is not simulated.
      - Serious
-     - The kit's vertical PNP at the p+ area of tail, sp1, sp2 and sc in the
-       wellbias bench: 0.045 uA or less steady and 2.8 uA or less at the peak.
-     - wellbias bench substrate_ua and substrate_peak_ua at every corner.
+     - Not closed. The sink's current is the base current of the vertical
+       PNP at the well's p+ areas, so the substrate current is about its beta
+       times that current. The kit's PNP in the wellbias bench sits beside
+       the MOS junction diodes, which carry the current, so it does not give
+       the figure.
+     - well_substrate_current (pending).
    * - R17
      - The split-node share was given as (k - 1)/(k + 1).
      - Serious
@@ -188,8 +191,9 @@ The table lists every finding with its present state.
    * - R18
      - A capacitor on sp2 drives the parasitic PNP.
      - Serious
-     - 0.5 pF on sp2; the substrate current stays inside the budget of R16.
-     - wellbias bench with the final capacitors.
+     - 0.5 pF on sp2, the share resting on sn2. The substrate current that
+       it drives is not measured (R16).
+     - well_substrate_current (pending).
    * - R19
      - The top mirror cannot meet 0.55 mV inside 0.42 V at ff_hot.
      - Serious
@@ -274,3 +278,10 @@ The table lists every finding with its present state.
      - Top mirror 226/1.41 um, XCfp 3.5 pF; 1:1 clamp mirror, 12.75/2 um
        bypass.
      - make crossings; gain margin there pending.
+   * - R32
+     - Substrate current from the PNP beside the MOS junctions, and the
+       model's settling record, were given as the buffer's.
+     - Moderate
+     - Substrate figures withdrawn; sink current stated as the PNP's base
+       current; settling record named the model's.
+     - well_substrate_current (pending).

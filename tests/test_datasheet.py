@@ -175,7 +175,7 @@ def test_bad_settling_record_fails(name):
 
 def test_wellbias_figures_read_per_corner():
     figures = datasheet.read_wellbias(os.path.join(CASES, "wellbias"), ["tt"])
-    assert figures["tt"]["substrate_peak_ua"] == pytest.approx(0.6955)
+    assert figures["tt"]["split_fwd_mv"] == pytest.approx(540.7)
     assert figures["tt"]["tail_fwd_mv"] == pytest.approx(542.5)
 
 

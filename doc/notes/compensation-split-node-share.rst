@@ -21,8 +21,8 @@ at tt rises from 7.05 to 10.3 MHz over the range to 9.03 to 14.3 MHz, and at
 ss_cold from 4.89 to 7.45 MHz to 5.73 to 8.03 MHz, which puts 28 % of the
 compensation on sn2 at the top of the NMOS range (openloop at tt and
 ss_cold, extracted input stage, 84b65cd, with and without XCsn). sp2 carries
-0.5 pF, within the well's substrate budget: the wellbias bench reads 0.045
-uA or less in steady state and 2.7 uA or less at its peak.
+0.5 pF, kept small because with the PMOS pair off it drives the well's
+vertical PNP, whose substrate current no bench of the project gives.
 
 The planted fault that moves sn2's capacitor to the inn-side device of the
 pair now takes the worst phase margin to 32 degrees at ff_hot (openloop at
