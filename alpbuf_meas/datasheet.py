@@ -86,12 +86,6 @@ PENDING_FIGURES = {
     ],
 }
 
-# what the benches leave out of the forward-biased well, said once in section 5
-SUBSTRATE_TEXT = ("The fixed sink's current is the base current of the vertical PNP at the well's "
-                  "p+ areas, so the substrate current is about that PNP's beta times the sink "
-                  "current. The benches return the junction current to the well, so neither the "
-                  "substrate current nor the tail current that it diverts is in their figures.")
-
 COMMON_MODES = {0.0: "0.1 V", 0.5: "mid-supply", 1.0: "VDD - 0.1 V"}
 PARASITICS   = {"c": "capacitances only", "rc": "resistances and capacitances", "": "no parasitics"}
 
@@ -847,7 +841,10 @@ def render(data):
     lines += ["The PMOS pair's well is forward biased. `make wellbias`, run after the same sign-off "
               "run, records the peak forward bias over the follow sequence after a 1 us supply "
               "ramp. The next table gives its figures.", "",
-              SUBSTRATE_TEXT, ""]
+              "The fixed sink's current is the base current of the vertical PNP at the well's p+ "
+              "areas, so the substrate current is about that PNP's beta times the sink current. "
+              "The benches return the junction current to the well, so neither the substrate "
+              "current nor the tail current that it diverts is in their figures.", ""]
     lines += _table(["Corner", "Tail to well, peak (mV)", "Split node to well, peak (mV)"],
                     [[name] + [_format(data["wellbias"][name][figure]) for figure in WELLBIAS_FIGURES]
                      for name in [corner["name"] for corner in corners]])
