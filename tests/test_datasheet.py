@@ -77,6 +77,58 @@ def test_source_label():
     assert datasheet.source_label("openloop.ugb_mhz", set()) == "schematic"
 
 
+def _item(name, about, figure, unit, value, source):
+    row = {"name": name, "about": about, "figure": figure, "unit": unit, "min": 0}
+    stats = {"min": value, "typical": value, "max": value, "worst": value}
+    return {"row": row, "stats": stats, "status": "met", "source": source, "where": "tt"}
+
+
+def _render_data(drawn, model_row_last):
+    """Smallest run that render() takes: one corner, the rows section 6 reads, and a model row."""
+    source = datasheet.source_label("openloop.ugb_mhz", drawn)
+    rows = [_item("gain", "DC gain", "openloop.gain_db", "dB", 70.5, source),
+            _item("ugb", "Unity-gain bandwidth", "openloop.ugb_mhz", "MHz", 8.25, source),
+            _item("phase_margin", "Phase margin", "openloop.pm_deg", "deg", 63.5, source),
+            _item("noise", "Noise at 1 kHz", "noise.en_1k_nv", "nV/rtHz", 62.5, source),
+            _item("offset", "Offset at 3 sigma", "offset.offset_mv", "mV", -5.25, source),
+            _item("power", "Power", "power.power_mw", "mW", 0.875, source)]
+    model = _item("model_pm", "Model phase margin", "model.pm_deg", "deg", 62.5, "model")
+    rows = rows + [model] if model_row_last else [model] + rows
+    capacitors = [{"instance": instance, "node": node, "label": label, "model": datasheet.MIM_MODEL,
+                   "w": 10.0, "l": 10.0, "pf": 0.2} for instance, node, label in datasheet.COMPENSATION]
+    return {"date": "2026-12-26 06:41 UTC", "commit": "0000000", "drawn": drawn,
+            "corners": [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}],
+            "report": {"verdict": "OPEN"}, "rows": rows, "by_name": {item["row"]["name"]: item for item in rows},
+            "settling_notes": ["Test case"],
+            "settling": [{"corner": "tt", "start_v": 0.1, "end_v": 1.7, "settle_us": 1.5},
+                         {"corner": "tt", "start_v": 0.9, "end_v": 0.92, "settle_us": 0.5}],
+            "samples": [-1.0, 1.0], "offset_corners": ["tt"], "fractions": [0.5],
+            "offset_stats": {("tt", 0.5): {"count": 2, "mean": 0.0, "sigma": 1.0, "three_sigma": 3.0}},
+            "startup_peaks": {("tt", 1): 10.5, ("tt", 100): 2.5},
+            "wellbias": {"tt": {figure: 540.5 for figure in datasheet.WELLBIAS_FIGURES}},
+            "crossing_table": (["Row", "Limit", "ss_cold"], [["gain", "at least 80", "71.3, missed"]]),
+            "crossing_date": "2026-12-26", "windows": [90.5, 110.5],
+            "pending": [{"label": "DC gain", "best": "70.5 dB at tt", "reason": "out of reach"}],
+            "capacitors": capacitors,
+            "output_pair": [("sky130_fd_pr__pfet_01v8_lvt", {"w": 200.0, "l": 0.5}),
+                            ("sky130_fd_pr__nfet_01v8_lvt", {"w": 100.0, "l": 0.5})]}
+
+
+def _curves_opening(text):
+    section = text.split("## 3 Curves\n\n", 1)[1]
+    return " ".join(section.split("\n\n", 1)[0].split())
+
+
+@pytest.mark.parametrize("model_row_last", [True, False])
+@pytest.mark.parametrize("drawn, source", [({"alpbuf_input": "c"}, "extracted input stage"),
+                                            ({}, "schematic")])
+def test_curves_name_the_run_source_whatever_the_row_order(drawn, source, model_row_last):
+    text = datasheet.render(_render_data(drawn, model_row_last))
+    assert _curves_opening(text) == (
+        "Every curve in this section except the settling record and the layout is drawn from "
+        f"the data files of the sign-off run of 2026-12-26 06:41 UTC, with the {source}.")
+
+
 def test_limit_text():
     assert datasheet.limit_text(GAIN) == "at least 80"
     assert datasheet.limit_text(NOISE) == "at most 80"
