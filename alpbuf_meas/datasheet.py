@@ -743,8 +743,8 @@ def render(data):
         row, stats = item["row"], item["stats"]
         cells = ["not measured"] * 3 if stats is None else [
             _format(stats["min"]), _format(stats["typical"]), _format(stats["max"])]
-        source = "not run" if stats is None else item["source"]
-        body.append([row["about"]] + cells + [row["unit"] or "count", limit_text(row), source, item["status"]])
+        row_source = "not run" if stats is None else item["source"]
+        body.append([row["about"]] + cells + [row["unit"] or "count", limit_text(row), row_source, item["status"]])
     lines += _table(["Parameter", "Min", "Typical", "Max", "Unit", "Limit", "Source", "Status"], body)
     stretch = [item["row"]["about"] for item in data["rows"] if item["row"].get("stretch")]
     if stretch:
