@@ -285,3 +285,9 @@ The table lists every finding with its present state.
      - Substrate figures withdrawn; sink current stated as the PNP's base
        current; settling record named the model's.
      - well_substrate_current (pending).
+   * - R33
+     - The datasheet gave its transistor curves as the model's: section 3
+       took the source of the table's last row.
+     - Minor
+     - The table's loop keeps each row's source under its own name.
+     - Datasheet test of section 3's opening sentence.
