@@ -84,7 +84,7 @@ def _item(name, about, figure, unit, value, source):
 
 
 def _render_data(drawn, model_row_last):
-    """Smallest run that render() takes: one corner, the rows section 6 reads, and a model row."""
+    """A small run that render() takes: one corner, the rows that section 6 reads, and a model row."""
     source = datasheet.source_label("openloop.ugb_mhz", drawn)
     rows = [_item("gain", "DC gain", "openloop.gain_db", "dB", 70.5, source),
             _item("ugb", "Unity-gain bandwidth", "openloop.ugb_mhz", "MHz", 8.25, source),
