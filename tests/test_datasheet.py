@@ -77,22 +77,21 @@ def test_source_label():
     assert datasheet.source_label("openloop.ugb_mhz", set()) == "schematic"
 
 
-def _item(name, about, figure, unit, value, source):
+def _item(name, about, figure, unit, value, drawn):
     row = {"name": name, "about": about, "figure": figure, "unit": unit, "min": 0}
-    stats = {"min": value, "typical": value, "max": value, "worst": value}
-    return {"row": row, "stats": stats, "status": "met", "source": source, "where": "tt"}
+    return {"row": row, "stats": datasheet.characteristics(row, [("tt", "tt", value)]), "status": "met",
+            "source": datasheet.source_label(figure, drawn), "where": "tt"}
 
 
 def _render_data(drawn, model_row_last):
     """A small run that render() takes: one corner, the rows that section 6 reads, and a model row."""
-    source = datasheet.source_label("openloop.ugb_mhz", drawn)
-    rows = [_item("gain", "DC gain", "openloop.gain_db", "dB", 70.5, source),
-            _item("ugb", "Unity-gain bandwidth", "openloop.ugb_mhz", "MHz", 8.25, source),
-            _item("phase_margin", "Phase margin", "openloop.pm_deg", "deg", 63.5, source),
-            _item("noise", "Noise at 1 kHz", "noise.en_1k_nv", "nV/rtHz", 62.5, source),
-            _item("offset", "Offset at 3 sigma", "offset.offset_mv", "mV", -5.25, source),
-            _item("power", "Power", "power.power_mw", "mW", 0.875, source)]
-    model = _item("model_pm", "Model phase margin", "model.pm_deg", "deg", 62.5, "model")
+    rows = [_item("gain", "DC gain", "openloop.gain_db", "dB", 70.5, drawn),
+            _item("ugb", "Unity-gain bandwidth", "openloop.ugb_mhz", "MHz", 8.25, drawn),
+            _item("phase_margin", "Phase margin", "openloop.pm_deg", "deg", 63.5, drawn),
+            _item("noise", "Noise at 1 kHz", "noise.en_1k_nv", "nV/rtHz", 62.5, drawn),
+            _item("offset", "Offset at 3 sigma", "offset.offset_mv", "mV", -5.25, drawn),
+            _item("power", "Power", "power.power_mw", "mW", 0.875, drawn)]
+    model = _item("model_pm", "Model phase margin", "model.pm_deg", "deg", 62.5, drawn)
     rows = rows + [model] if model_row_last else [model] + rows
     capacitors = [{"instance": instance, "node": node, "label": label, "model": datasheet.MIM_MODEL,
                    "w": 10.0, "l": 10.0, "pf": 0.2} for instance, node, label in datasheet.COMPENSATION]
